@@ -1,0 +1,82 @@
+PDK_ROOT ?= /opt/pdk
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+CELL_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
+CELL_VERILOG := $(STDCELL)/verilog/sg13g2_udp.v $(STDCELL)/verilog/sg13g2_stdcell.v
+PYTHON ?= python3
+
+LOGIC_RTL := rtl/clock_gate.sv rtl/code_latch.sv rtl/column_logic.sv
+GLOBAL_COUNTER := benches/cosim/global_counter.sv
+LOGIC_BUILD := build/logic
+COSIM_BUILD := build/cosim
+IVERILOG := iverilog -g2012 -Wall
+
+.PHONY: all logic logic-bench cosim cosim-smoke stimulus convert signoff test
+
+all: logic cosim stimulus
+
+# synthesis to the kit cells and the transistor-level netlist
+logic: $(LOGIC_BUILD)/column_logic.v $(LOGIC_BUILD)/column_logic.sp
+
+$(LOGIC_BUILD)/column_logic.v $(LOGIC_BUILD)/column_logic.json: $(LOGIC_RTL) scripts/logic_synth.tcl
+	@mkdir -p $(LOGIC_BUILD)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUT_DIR=$(LOGIC_BUILD) RTL="$(LOGIC_RTL)" \
+		yosys -q -l $(LOGIC_BUILD)/synth.log -c scripts/logic_synth.tcl
+	@grep -E 'cells$$|Chip area' $(LOGIC_BUILD)/column_logic.stat | head -2
+
+$(LOGIC_BUILD)/column_logic.sp: $(LOGIC_BUILD)/column_logic.json scripts/logic_spice.py
+	$(PYTHON) scripts/logic_spice.py $(LOGIC_BUILD)/column_logic.json $(CELL_SPICE) \
+		--top column_logic --subckt column_logic_gates -o $@
+
+# self-checking bench and reset test in Icarus, on the RTL and on the gates
+logic-bench: $(LOGIC_BUILD)/column_logic.v
+	@$(IVERILOG) -o $(LOGIC_BUILD)/column_logic_tb.vvp $(LOGIC_RTL) $(GLOBAL_COUNTER) \
+		rtl/tb/column_logic_tb.sv > $(LOGIC_BUILD)/column_logic_tb.log 2>&1
+	@vvp -n $(LOGIC_BUILD)/column_logic_tb.vvp >> $(LOGIC_BUILD)/column_logic_tb.log 2>&1
+	@$(IVERILOG) -o $(LOGIC_BUILD)/reset_tb.vvp $(LOGIC_RTL) $(GLOBAL_COUNTER) \
+		rtl/tb/reset_tb.sv > $(LOGIC_BUILD)/reset_tb.log 2>&1
+	@vvp -n $(LOGIC_BUILD)/reset_tb.vvp >> $(LOGIC_BUILD)/reset_tb.log 2>&1
+	@$(IVERILOG) -o $(LOGIC_BUILD)/gates_tb.vvp $(CELL_VERILOG) $(LOGIC_BUILD)/column_logic.v \
+		$(GLOBAL_COUNTER) rtl/tb/column_logic_tb.sv > $(LOGIC_BUILD)/gates_tb.log 2>&1
+	@vvp -n $(LOGIC_BUILD)/gates_tb.vvp >> $(LOGIC_BUILD)/gates_tb.log 2>&1
+	@$(IVERILOG) -o $(LOGIC_BUILD)/gates_reset_tb.vvp $(CELL_VERILOG) $(LOGIC_BUILD)/column_logic.v \
+		$(GLOBAL_COUNTER) rtl/tb/reset_tb.sv > $(LOGIC_BUILD)/gates_reset_tb.log 2>&1
+	@vvp -n $(LOGIC_BUILD)/gates_reset_tb.vvp >> $(LOGIC_BUILD)/gates_reset_tb.log 2>&1
+	@$(call add_figure,failures,$(LOGIC_BUILD)/column_logic_tb.log $(LOGIC_BUILD)/gates_tb.log)
+	@$(call add_figure,unknown_outputs,$(LOGIC_BUILD)/reset_tb.log $(LOGIC_BUILD)/gates_reset_tb.log)
+
+# sum of one figure over logs that must each print it once
+add_figure = awk -v name=$(1) '$$0 ~ "^" name " = [0-9]+$$" {sum += $$3; seen++} \
+	END {if (seen != $(words $(2))) exit 1; print name " = " sum}' $(2)
+
+# libvvp holds one simulation a process, so the column image carries the counter
+cosim: $(COSIM_BUILD)/column_logic_cosim.vvp $(COSIM_BUILD)/global_counter_cosim.vvp
+
+$(COSIM_BUILD)/column_logic_cosim.vvp: $(LOGIC_RTL) $(GLOBAL_COUNTER) benches/cosim/column_logic_cosim.sv
+	@mkdir -p $(COSIM_BUILD)
+	$(IVERILOG) -s column_logic_cosim -o $@ $^
+
+$(COSIM_BUILD)/global_counter_cosim.vvp: $(GLOBAL_COUNTER) benches/cosim/global_counter_cosim.sv
+	@mkdir -p $(COSIM_BUILD)
+	$(IVERILOG) -s global_counter_cosim -o $@ $^
+
+cosim-smoke: cosim
+	ngspice -b benches/cosim/smoke.sp > $(COSIM_BUILD)/smoke.log 2>&1
+	@grep -E '^smoke_[a-z_]+ = ' $(COSIM_BUILD)/smoke.log
+
+# global count bus for the power bench, which runs without XSPICE
+stimulus: build/power/global_count.sp
+
+build/power/global_count.sp: scripts/global_count_pwl.py
+	@mkdir -p build/power
+	$(PYTHON) scripts/global_count_pwl.py $@
+
+# one line of a dark and a 100 mV column at typical
+convert: all
+	signoff sim signoff/boncolumn.toml conversion --corner tt --samples 0
+
+signoff: all
+	signoff run signoff/boncolumn.toml
+
+test:
+	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,125 @@
+conversion: one line of a dark and a 100 mV step column, logic through d_cosim
+
+.include ramp_settings.sp
+.include line_bench.sp
+.include lit_column.sp
+.include logic_pair.sp
+
+* charge of the step pixel, about 100 mV on the column at typical, as the transfer gate leaves part of it on pd
+.param step_electrons=2160
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2
++ clk logic_rst_n reset_window signal_window ramp 0 line_bench
+
+xdark vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
++ fd_dark col_dark cmp_dark d_cmp_dark 0 lit_column electrons=0
+xstep vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
++ fd_step col_step cmp_step d_cmp_step 0 lit_column electrons={step_electrons}
+
+xlogic clk logic_rst_n reset_window signal_window d_cmp_dark d_cmp_step
++ dark9 dark8 dark7 dark6 dark5 dark4 dark3 dark2 dark1 dark0
++ valid_dark overrange_dark reset_miss_dark
++ step9 step8 step7 step6 step5 step4 step3 step2 step1 step0
++ valid_step overrange_step reset_miss_step
++ vddd 0 logic_pair
+
+.control
+save cmp_dark cmp_step col_dark col_step fd_dark fd_step vdda vddd
++ dark9 dark8 dark7 dark6 dark5 dark4 dark3 dark2 dark1 dark0 valid_dark overrange_dark reset_miss_dark
++ step9 step8 step7 step6 step5 step4 step3 step2 step1 step0 valid_step overrange_step reset_miss_step
+tran 1n 14.45u 0 5n
+
+let supply = v(vdda)[0]
+let half = v(vddd)[0] / 2
+
+* latched codes and flags
+foreach column dark step
+  let code = 0
+  let weight = 512
+  foreach bit 9 8 7 6 5 4 3 2 1 0
+    let level = -1
+    meas tran level find v($column$bit) at=14.4u
+    if level > half
+      let code = code + weight
+    end
+    let weight = weight / 2
+  end
+  let code_$column = code
+  let flags = 0
+  let level = -1
+  meas tran level find v(overrange_$column) at=14.4u
+  if level > half
+    let flags = flags + 1
+  end
+  let level = -1
+  meas tran level find v(reset_miss_$column) at=14.4u
+  if level > half
+    let flags = flags + 1
+  end
+  let level = -1
+  meas tran level find v(valid_$column) at=14.4u
+  if level < half
+    let flags = flags + 1
+  end
+  let flags_$column = flags
+end
+
+* crossings on cmp, as the logic sees them
+meas tran t_reset_dark when v(cmp_dark)=$&half rise=1 td=1.5u
+meas tran t_signal_dark when v(cmp_dark)=$&half rise=1 td=3.3u
+meas tran t_reset_step when v(cmp_step)=$&half rise=1 td=1.5u
+meas tran t_signal_step when v(cmp_step)=$&half rise=1 td=3.3u
+
+* column step between the two decisions
+meas tran col_reset_step find v(col_step) at=$&t_reset_step
+meas tran col_signal_step find v(col_step) at=$&t_signal_step
+let step = col_reset_step - col_signal_step
+let step_mv = step * 1000
+let step_error_pct = 100 * ((code_step - 1) * 0.5m - step) / step
+
+* unquantised codes from the crossing times
+let exact_dark = 1 + ((t_signal_dark - 3.3u) - (t_reset_dark - 1.5u)) / 10n
+let exact_step = 1 + ((t_signal_step - 3.3u) - (t_reset_step - 1.5u)) / 10n
+let reset_count = (t_reset_dark - 1.5u) / 10n
+
+* FD peak during the transfer
+meas tran fd_peak_dark max v(fd_dark) from=2.2u to=2.9u
+meas tran fd_peak_step max v(fd_step) from=2.2u to=2.9u
+let fd_peak_margin_v = supply - max(fd_peak_dark, fd_peak_step)
+
+* dark FD drift between the crossings, through the follower's gain
+meas tran fd_dark_at_reset find v(fd_dark) at=$&t_reset_dark
+meas tran fd_dark_at_signal find v(fd_dark) at=$&t_signal_dark
+meas tran col_dark_at_reset find v(col_dark) at=$&t_reset_dark
+meas tran col_dark_at_signal find v(col_dark) at=$&t_signal_dark
+meas tran fd_step_at_reset find v(fd_step) at=$&t_reset_step
+meas tran fd_step_at_signal find v(fd_step) at=$&t_signal_step
+let follower_gain = step / (fd_step_at_reset - fd_step_at_signal)
+let droop_lsb = abs(fd_dark_at_signal - fd_dark_at_reset) * follower_gain / 0.5m
+let dark_col_shift_lsb = (col_dark_at_reset - col_dark_at_signal) / 0.5m
+
+* settling of the step column at the earliest crossing: its move over the next 0.3 us,
+* less the dark column's, which carries the same droop
+meas tran col_step_early find v(col_step) at=3.6u
+meas tran col_step_later find v(col_step) at=3.9u
+meas tran col_dark_early find v(col_dark) at=3.6u
+meas tran col_dark_later find v(col_dark) at=3.9u
+let settle_lsb = abs((col_step_early - col_step_later) - (col_dark_early - col_dark_later)) / 0.5m
+
+echo "dark_code = $&code_dark"
+echo "step_code = $&code_step"
+echo "flag_errors_dark = $&flags_dark"
+echo "flag_errors_step = $&flags_step"
+echo "step_mv = $&step_mv"
+echo "step_error_pct = $&step_error_pct"
+echo "dark_exact_lsb = $&exact_dark"
+echo "step_exact_lsb = $&exact_step"
+echo "reset_count = $&reset_count"
+echo "fd_peak_margin_v = $&fd_peak_margin_v"
+echo "droop_lsb = $&droop_lsb"
+echo "dark_col_shift_lsb = $&dark_col_shift_lsb"
+echo "settle_lsb = $&settle_lsb"
+.endc
+.end

@@ -1,0 +1,62 @@
+`timescale 1ps / 1ps
+
+// libvvp runs one simulation a process, so a deck gets one d_cosim instance
+// that holds the global counter and two columns (a bench of one column ties
+// the second comparator low). The shim moves each port as one 32-bit word,
+// so no port may be wider than 32 bits. d_cosim maps its first listed node
+// to the leftmost bit, so every vector runs from 0 in the listed order.
+module column_logic_cosim (
+  input  logic [0:5]  inputs,
+  output logic [0:12] first_column,
+  output logic [0:12] second_column,
+  output logic [0:9]  global_count
+);
+
+  logic power_up = 1'b1;
+  logic clk;
+  logic rst_n;
+  logic reset_window;
+  logic signal_window;
+
+  // vvp starts with every input already at 0, so a reset held from time 0
+  // never makes an edge. rst_n is held high for 1 ps to give the resets one.
+  initial #1 power_up = 1'b0;
+
+  assign clk           = inputs[0];
+  assign rst_n         = inputs[1] | power_up;
+  assign reset_window  = inputs[2];
+  assign signal_window = inputs[3];
+
+  global_counter counter (
+    .clk          (clk),
+    .signal_window(signal_window),
+    .count        (global_count)
+  );
+
+  column_logic first (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .cmp          (inputs[4]),
+    .reset_window (reset_window),
+    .signal_window(signal_window),
+    .global_count (global_count),
+    .code         (first_column[0:9]),
+    .valid        (first_column[10]),
+    .overrange    (first_column[11]),
+    .reset_miss   (first_column[12])
+  );
+
+  column_logic second (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .cmp          (inputs[5]),
+    .reset_window (reset_window),
+    .signal_window(signal_window),
+    .global_count (global_count),
+    .code         (second_column[0:9]),
+    .valid        (second_column[10]),
+    .overrange    (second_column[11]),
+    .reset_miss   (second_column[12])
+  );
+
+endmodule

@@ -1,0 +1,138 @@
+power: one full-scale line, the logic as its gate netlist on the kit's cell transistors
+
+.include ramp_settings.sp
+.include line_bench.sp
+.include photodiode.sp
+.include column_line.sp
+.include ../cells/pixel.sp
+.include ../cells/column_load.sp
+.include ../cells/core.sp
+.include $ROOT/build/logic/column_logic.sp
+.include $ROOT/build/power/global_count.sp
+
+* charge for about 490 mV on the column, just inside full scale
+.param full_electrons=7000
+
+* bench references on their own supplies, shared by every column on a chip
+vbench_a bench_a 0 {vdd}
+vbench_d bench_d 0 {vddd}
+xline bench_a bench_d vrd vbload vbtail vbgain sel rst_n tx s1 s2
++ clk logic_rst_n reset_window signal_window ramp 0 line_bench
+
+* the column's own supplies
+vpixel pixel_a 0 {vdd}
+vcore_a core_a 0 {vdd}
+vcore_d core_d 0 {vddd}
+vlogic logic_d 0 {vddd}
+
+xdiode pd 0 photodiode electrons={full_electrons}
+xpixel pixel_a vrd rst_n tx sel pd fd pixel_out 0 pixel
+xcolumn_line pixel_out col pixel_a vrd 0 column_line
+xload col vbload 0 column_load
+xcore col ramp s1 s2 cmp vbtail vbgain core_a core_d 0 core
+xcmp_wire cmp 0 cparasitic c=1.5f
+.ic v(fd)={vdd-0.6}
+
+* global count from the bench counter, as PWL so that no XSPICE device limits the time step
+xcount drive9 drive8 drive7 drive6 drive5 drive4 drive3 drive2 drive1 drive0 0 global_count_bus
+
+* count bus: 200 ohm drivers, ammeters at each column pin
+rcount9 drive9 bus9 200
+rcount8 drive8 bus8 200
+rcount7 drive7 bus7 200
+rcount6 drive6 bus6 200
+rcount5 drive5 bus5 200
+rcount4 drive4 bus4 200
+rcount3 drive3 bus3 200
+rcount2 drive2 bus2 200
+rcount1 drive1 bus1 200
+rcount0 drive0 bus0 200
+vpin9 bus9 count9 0
+vpin8 bus8 count8 0
+vpin7 bus7 count7 0
+vpin6 bus6 count6 0
+vpin5 bus5 count5 0
+vpin4 bus4 count4 0
+vpin3 bus3 count3 0
+vpin2 bus2 count2 0
+vpin1 bus1 count1 0
+vpin0 bus0 count0 0
+vpin_clk clk clk_pin 0
+
+xlogic clk_pin logic_rst_n cmp reset_window signal_window
++ count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid overrange reset_miss
++ logic_d 0 column_logic_gates
+
+* code outputs into the readout bus
+ccode9 code9 0 5f
+ccode8 code8 0 5f
+ccode7 code7 0 5f
+ccode6 code6 0 5f
+ccode5 code5 0 5f
+ccode4 code4 0 5f
+ccode3 code3 0 5f
+ccode2 code2 0 5f
+ccode1 code1 0 5f
+ccode0 code0 0 5f
+cvalid valid 0 5f
+coverrange overrange 0 5f
+creset_miss reset_miss 0 5f
+
+* the cell netlist sets the time step at every clock edge. reltol 1e-3 halves the
+* run time, and moves the line's charge integrals by far less than the power margin.
+.option reltol=1e-3 klu
+
+.control
+save vpixel#branch vcore_a#branch vcore_d#branch vlogic#branch vpin_clk#branch
++ vpin9#branch vpin8#branch vpin7#branch vpin6#branch vpin5#branch
++ vpin4#branch vpin3#branch vpin2#branch vpin1#branch vpin0#branch
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid cmp core_a logic_d
+tran 1n 17.36u 0 2n uic
+
+let line = 17.36u
+let last = length(time) - 1
+
+* charge from each supply over the line
+let q_pixel = integ(i(vpixel))
+let q_core_a = integ(i(vcore_a))
+let q_core_d = integ(i(vcore_d))
+let q_logic = integ(i(vlogic))
+
+* pins draw their charge from the driver's supply on rising edges only
+let pin_charge = 0
+foreach pin vpin_clk vpin9 vpin8 vpin7 vpin6 vpin5 vpin4 vpin3 vpin2 vpin1 vpin0
+  let current = i($pin)
+  let q_pin = integ(current * (current gt 0))
+  let pin_charge = pin_charge + q_pin[last]
+end
+
+let analog_supply = v(core_a)[0]
+let digital_supply = v(logic_d)[0]
+let pixel_uw = -q_pixel[last] / line * analog_supply * 1e6
+let core_analog_uw = -q_core_a[last] / line * analog_supply * 1e6
+let gain_stage_uw = -q_core_d[last] / line * digital_supply * 1e6
+let logic_uw = -q_logic[last] / line * digital_supply * 1e6
+let pins_uw = pin_charge / line * digital_supply * 1e6
+let column_uw = pixel_uw + core_analog_uw + gain_stage_uw + logic_uw + pins_uw
+
+let code = 0
+let weight = 512
+foreach bit 9 8 7 6 5 4 3 2 1 0
+  let level = -1
+  meas tran level find v(code$bit) at=17.3u
+  if level > digital_supply / 2
+    let code = code + weight
+  end
+  let weight = weight / 2
+end
+
+echo "pixel_uw = $&pixel_uw"
+echo "core_analog_uw = $&core_analog_uw"
+echo "gain_stage_uw = $&gain_stage_uw"
+echo "logic_uw = $&logic_uw"
+echo "pins_uw = $&pins_uw"
+echo "column_uw = $&column_uw"
+echo "full_scale_code = $&code"
+.endc
+.end

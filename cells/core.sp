@@ -1,0 +1,10 @@
+* column core: analog cds and auto-zeroed comparator
+.include cds.sp
+.include preamp.sp
+.include gain_stage.sp
+
+.subckt core col ramp s1 s2 cmp vbtail vbgain vdda vddd vss
+xcds col top out s1 s2 vdda vss cds
+xpreamp ramp top out vbtail vdda vss preamp
+xgain out cmp vbgain vddd vss gain_stage
+.ends core

@@ -1,0 +1,23 @@
+* 4T pixel with PMOS hard reset to vrd
+
+.subckt pixel vdda vrd rst_n tx sel pd fd col vss
+
+* reset: minimum width for a small FD junction and turn-off kick, L 0.5 um for the full vdda swing
+xreset fd rst_n vrd vdda sg13_hv_pmos w=0.3u l=0.5u ng=1
+
+* transfer: minimum width for low feedthrough, L 0.6 um because FD sits near vdda - 0.6 V
+xtransfer fd tx pd vss sg13_hv_nmos w=0.3u l=0.6u ng=1
+
+* follower: gm about 25 uS at 2.5 uA without loading FD with more gate
+xfollower vdda fd follower vss sg13_hv_nmos w=0.8u l=0.6u ng=1
+
+* select: as wide as the follower so its drop stays under 0.1 V
+xselect follower sel col vss sg13_hv_nmos w=0.8u l=0.6u ng=1
+
+* fd wire: about 6 um of Metal1 and Metal2 in the 3 um pitch, coupled to the row lines beside it.
+* it also holds the tx kick on FD under 0.2 V, which keeps the FD peak 0.3 V below vdda.
+xfd_wire fd vss cparasitic c=0.8f
+
+* follower source wire, about 2 um
+xfollower_wire follower vss cparasitic c=0.15f
+.ends pixel

@@ -1,0 +1,20 @@
+`timescale 1ns / 1ps
+
+module clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate (.CLK(clk), .GATE(enable), .GCLK(gated_clk));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched = enable;
+
+  assign gated_clk = clk & enable_latched;
+`endif
+
+endmodule

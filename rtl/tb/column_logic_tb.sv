@@ -1,0 +1,281 @@
+`timescale 1ns / 1ps
+
+module column_logic_tb;
+
+  localparam real LinePeriod = 17360.0;
+  localparam real ResetOpen = 1500.0;
+  localparam real ResetClose = 2140.0;
+  localparam real SignalOpen = 3300.0;
+  localparam real SignalClose = 14300.0;
+  localparam int  ResetEdges = 64;
+  localparam int  SignalEdges = 1100;
+  localparam int  SyncStages = 2;
+  localparam int  GlobalStart = 62;
+  localparam int  Pedestal = 1;
+  localparam int  NoCode = -9999;
+
+  logic       clk = 1'b0;
+  logic       rst_n;
+  logic       cmp = 1'b0;
+  logic       reset_window = 1'b0;
+  logic       signal_window = 1'b0;
+  logic [9:0] global_count;
+  logic [9:0] code;
+  logic       valid;
+  logic       overrange;
+  logic       reset_miss;
+
+  int failures = 0;
+  int lines_run = 0;
+  int seed = 7321;
+
+  column_logic dut (
+    .clk          (clk),
+    .rst_n        (rst_n),
+    .cmp          (cmp),
+    .reset_window (reset_window),
+    .signal_window(signal_window),
+    .global_count (global_count),
+    .code         (code),
+    .valid        (valid),
+    .overrange    (overrange),
+    .reset_miss   (reset_miss)
+  );
+
+  global_counter counter (
+    .clk          (clk),
+    .signal_window(signal_window),
+    .count        (global_count)
+  );
+
+  // rising edges at 5 ns + k * 10 ns
+  initial begin
+    #5.0;
+    forever begin
+      clk = 1'b1;
+      #5.0 clk = 1'b0;
+      #5.0;
+    end
+  end
+
+  // assert reset after time 0 so that the asynchronous resets see an edge
+  initial begin
+    #1.0 rst_n = 1'b0;
+    #19.2 rst_n = 1'b1;
+  end
+
+  task automatic wait_until(input real t);
+    if (t > $realtime) #(t - $realtime);
+  endtask
+
+  task automatic fail(input string line_name, input string what);
+    failures++;
+    $display("FAIL %0s: %0s (t %0.1f ns)", line_name, what, $realtime);
+  endtask
+
+  // reference pipeline
+  // Window edges sit 5 ns + 10 ns k after the window opens. The first edge
+  // that samples cmp high is k, and the logic sees it SyncStages edges later.
+  function automatic int seen_edge(input real crossing);
+    int k;
+    k = (crossing < 5.0) ? 0 : int'($ceil((crossing - 5.0) / 10.0));
+    return k + SyncStages;
+  endfunction
+
+  function automatic int clip(input int value, input int low, input int high);
+    return value < low ? low : (value > high ? high : value);
+  endfunction
+
+  task automatic run_line(
+    input string name,
+    input bit    has_reset,
+    input real   reset_crossing,
+    input bit    has_signal,
+    input real   signal_crossing,
+    input int    intended,
+    input bit    chatter
+  );
+    real t0;
+    int  k_rst, k_sig, n_rst, carry_edge, latch_edge;
+    int  expected_code;
+    bit  expected_miss, expected_over;
+    real latch_time, valid_time;
+    logic [9:0] code_before, code_latched;
+
+    t0 = lines_run * LinePeriod;
+
+    k_rst = has_reset ? seen_edge(reset_crossing) : ResetEdges + SyncStages;
+    expected_miss = k_rst > ResetEdges - 1;
+    n_rst = expected_miss ? ResetEdges - 1 : k_rst;
+    k_sig = has_signal ? seen_edge(signal_crossing) : SignalEdges + SyncStages;
+    carry_edge = k_sig + 63 - n_rst;
+    expected_over = k_sig > SignalEdges - 1 || carry_edge > SignalEdges - 1;
+    latch_edge = expected_over ? SignalEdges : carry_edge;
+    expected_code = expected_over ? 1023 : clip(carry_edge - GlobalStart, 0, 1023);
+    latch_time = t0 + SignalOpen + 5.0 + 10.0 * latch_edge;
+
+    if (intended != NoCode && clip(intended, 0, 1023) != expected_code)
+      fail(name, $sformatf("case gives code %0d, meant %0d", expected_code, intended));
+    if (intended != NoCode && !expected_miss && !expected_over
+        && k_sig - k_rst + Pedestal != intended)
+      fail(name, $sformatf("table gives %0d, meant %0d", k_sig - k_rst + Pedestal, intended));
+
+    fork
+      begin : windows
+        wait_until(t0 + ResetOpen);
+        reset_window = 1'b1;
+        wait_until(t0 + ResetClose);
+        reset_window = 1'b0;
+        wait_until(t0 + SignalOpen);
+        signal_window = 1'b1;
+        wait_until(t0 + SignalClose);
+        signal_window = 1'b0;
+      end
+
+      begin : comparator
+        // auto-zero leaves the comparator toggling near its trip point
+        wait_until(t0 + 400.0);
+        repeat (40) begin
+          #($urandom_range(1000, 4000) / 100.0);
+          cmp = ~cmp;
+        end
+        wait_until(t0 + 1450.0);
+        cmp = 1'b0;
+        if (has_reset) begin
+          wait_until(t0 + ResetOpen + reset_crossing);
+          cmp = 1'b1;
+          if (chatter) begin
+            #25.0 cmp = 1'b0;
+            #3.0 cmp = 1'b1;
+          end
+        end
+        wait_until(t0 + 2250.0);
+        cmp = 1'b0;
+        if (has_signal) begin
+          wait_until(t0 + SignalOpen + signal_crossing);
+          cmp = 1'b1;
+          if (chatter) begin
+            #25.0 cmp = 1'b0;
+            #3.0 cmp = 1'b1;
+          end
+        end
+        wait_until(t0 + 14352.0);
+        cmp = 1'b0;
+      end
+
+      begin : monitor
+        wait_until(t0 + ResetOpen - 1.0);
+        code_before = code;
+        wait_until(t0 + ResetOpen + 6.0);
+        if (valid !== 1'b0) fail(name, "valid not cleared at the line start");
+        wait_until(t0 + SignalOpen - 1.0);
+        if (valid !== 1'b0) fail(name, "valid set before the signal window");
+        if (code !== code_before) fail(name, "code latch opened before the signal window");
+        if (reset_miss !== expected_miss)
+          fail(name, $sformatf("reset_miss %b, expected %b", reset_miss, expected_miss));
+        if (overrange !== 1'b0) fail(name, "overrange set before the signal window");
+
+        valid_time = -1.0;
+        fork : wait_valid
+          begin
+            @(posedge valid);
+            valid_time = $realtime;
+          end
+          wait_until(t0 + SignalClose + 100.0);
+        join_any
+        disable wait_valid;
+
+        if (valid_time < 0.0)
+          fail(name, "valid never set");
+        else if (valid_time < latch_time || valid_time >= latch_time + 5.0)
+          fail(name, $sformatf("valid at %0.1f ns, expected edge %0d at %0.1f ns",
+                               valid_time, latch_edge, latch_time));
+        #6.0 code_latched = code;
+
+        wait_until(t0 + LinePeriod - 400.0);
+        if (code !== 10'(expected_code))
+          fail(name, $sformatf("code %0d, expected %0d", code, expected_code));
+        if (code !== code_latched) fail(name, "code changed after the latch closed");
+        if (valid !== 1'b1) fail(name, "valid low at the line end");
+        if (overrange !== expected_over)
+          fail(name, $sformatf("overrange %b, expected %b", overrange, expected_over));
+        if (reset_miss !== expected_miss)
+          fail(name, $sformatf("reset_miss %b at the line end, expected %b",
+                               reset_miss, expected_miss));
+        $display("line %0d %0s: k_rst %0d k_sig %0d code %0d expected %0d over %b miss %b",
+                 lines_run, name, k_rst, k_sig, code, expected_code, overrange, reset_miss);
+      end
+    join
+
+    wait_until(t0 + LinePeriod);
+    lines_run++;
+  endtask
+
+  // crossing that the window's edge a samples first, offset inside its cycle
+  function automatic real crossing_for(input int first_sample, input real before_edge);
+    return 5.0 + 10.0 * first_sample - before_edge;
+  endfunction
+
+  // signal crossing that gives a code with the reset crossing seen at k_rst
+  function automatic real signal_for(input int k_rst, input int wanted, input real before_edge);
+    return crossing_for(k_rst - Pedestal + wanted - SyncStages, before_edge);
+  endfunction
+
+  initial begin
+    int planned;
+    real reset_crossing;
+    int k_rst;
+
+    void'($urandom(seed));
+
+    // reset crossing seen at edge 32 in the fixed cases
+    reset_crossing = crossing_for(30, 3.7);
+    k_rst = 32;
+    planned = 0;
+
+    run_line("code -5", 1, reset_crossing, 1, signal_for(k_rst, -5, 6.1), -5, 0);
+    run_line("code -2", 1, reset_crossing, 1, signal_for(k_rst, -2, 0.6), -2, 0);
+    run_line("code -1", 1, reset_crossing, 1, signal_for(k_rst, -1, 9.4), -1, 1);
+    run_line("code 0", 1, reset_crossing, 1, signal_for(k_rst, 0, 4.2), 0, 0);
+    run_line("code 1", 1, reset_crossing, 1, signal_for(k_rst, 1, 2.9), 1, 0);
+    run_line("code 2", 1, reset_crossing, 1, signal_for(k_rst, 2, 7.3), 2, 1);
+    run_line("code 100", 1, reset_crossing, 1, signal_for(k_rst, 100, 5.5), 100, 0);
+    run_line("code 1022", 1, reset_crossing, 1, signal_for(k_rst, 1022, 1.1), 1022, 0);
+    run_line("code 1023", 1, reset_crossing, 1, signal_for(k_rst, 1023, 8.8), 1023, 0);
+    run_line("carry on the last edge", 1, reset_crossing, 1,
+             crossing_for(1099 - 63 + k_rst - SyncStages, 2.2), NoCode, 0);
+    run_line("carry after the window", 1, reset_crossing, 1,
+             crossing_for(1100 - 63 + k_rst - SyncStages, 2.2), NoCode, 0);
+    run_line("over-range", 1, reset_crossing, 0, 0.0, NoCode, 0);
+    run_line("reset miss", 0, 0.0, 1, crossing_for(300, 4.4), NoCode, 0);
+    run_line("reset miss and over-range", 0, 0.0, 0, 0.0, NoCode, 0);
+    run_line("reset seen on the last edge", 1, crossing_for(61, 1.5), 1,
+             signal_for(63, 40, 6.6), 40, 0);
+    run_line("reset seen one edge late", 1, crossing_for(62, 1.5), 1,
+             crossing_for(200, 6.6), NoCode, 0);
+    run_line("crossings before both windows", 1, -20.0, 1, -35.0, 1, 0);
+    run_line("deep negative code", 1, crossing_for(61, 0.9), 1, -35.0, NoCode, 1);
+    planned += 18;
+
+    // random crossings, fixed seed
+    repeat (24) begin
+      bit  has_reset, has_signal;
+      real reset_time, signal_time;
+      has_reset = $urandom_range(0, 9) != 0;
+      has_signal = $urandom_range(0, 9) != 0;
+      reset_time = crossing_for($urandom_range(0, 66), $urandom_range(50, 950) / 100.0);
+      signal_time = crossing_for($urandom_range(0, 1110), $urandom_range(50, 950) / 100.0);
+      run_line("random", has_reset, reset_time, has_signal, signal_time, NoCode,
+               $urandom_range(0, 1));
+    end
+    planned += 24;
+
+    if (lines_run != planned) begin
+      failures++;
+      $display("FAIL ran %0d lines of %0d", lines_run, planned);
+    end
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule
