@@ -18,7 +18,7 @@ all: logic cosim stimulus
 # synthesis to the kit cells and the transistor-level netlist
 logic: $(LOGIC_BUILD)/column_logic.v $(LOGIC_BUILD)/column_logic.sp
 
-$(LOGIC_BUILD)/column_logic.v $(LOGIC_BUILD)/column_logic.json: $(LOGIC_RTL) scripts/logic_synth.tcl
+$(LOGIC_BUILD)/column_logic.v $(LOGIC_BUILD)/column_logic.json &: $(LOGIC_RTL) scripts/logic_synth.tcl
 	@mkdir -p $(LOGIC_BUILD)
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) OUT_DIR=$(LOGIC_BUILD) RTL="$(LOGIC_RTL)" \
 		yosys -q -l $(LOGIC_BUILD)/synth.log -c scripts/logic_synth.tcl

@@ -31,7 +31,7 @@ xcolumn_line pixel_out col pixel_a vrd 0 column_line
 xload col vbload 0 column_load
 xcore col ramp s1 s2 cmp vbtail vbgain core_a core_d 0 core
 xcmp_wire cmp 0 cparasitic c=1.5f
-.ic v(fd)={vdd-0.6}
+.ic v(fd)={vdd-0.6} v(xcore.top)={v_az} v(xcore.xcds.bottom)={vdd-1.7}
 
 * global count from the bench counter, as PWL so that no XSPICE device limits the time step
 xcount drive9 drive8 drive7 drive6 drive5 drive4 drive3 drive2 drive1 drive0 0 global_count_bus
@@ -81,14 +81,14 @@ creset_miss reset_miss 0 5f
 
 * the cell netlist sets the time step at every clock edge. reltol 1e-3 halves the
 * run time, and moves the line's charge integrals by far less than the power margin.
-.option reltol=1e-3 klu
+.option reltol=1e-3
 
 .control
 save vpixel#branch vcore_a#branch vcore_d#branch vlogic#branch vpin_clk#branch
 + vpin9#branch vpin8#branch vpin7#branch vpin6#branch vpin5#branch
 + vpin4#branch vpin3#branch vpin2#branch vpin1#branch vpin0#branch
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid cmp core_a logic_d
-tran 1n 17.36u 0 2n uic
+tran 1n 17.36u 0 2n
 
 let line = 17.36u
 let last = length(time) - 1

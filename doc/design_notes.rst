@@ -81,7 +81,17 @@ Power bench run time
    global count through d_cosim also forces ngspice's trtol to 1. The count is
    now a set of PWL sources written by ``scripts/global_count_pwl.py`` at build
    time, and the power deck runs with reltol of 1e-3, which brings one line to
-   about 22 minutes on one thread.
+   about 24 minutes on one thread. The KLU solver saved a further 15% but
+   stopped the run with a time step too small at the first crossing, so the
+   deck keeps the default solver.
+
+Power bench start
+   The first power run skipped the operating point (``uic``) because the gate
+   netlist seemed unlikely to converge. The column load's bias line then
+   charged its 10 pF from zero for 4 us, the column never reached its reset
+   level in time, and the line latched 1023 at a column power that was too
+   low. With the held state set as in the other line benches, the operating
+   point converges with the gate netlist, and the run starts from it.
 
 Column logic
 ------------

@@ -16,18 +16,20 @@ boncolumn is one column of the readout of an automotive camera sensor on IHP SG1
 
 ## Results
 
-All figures are from the schematic with the kit's device models. Each names the bench that made it, run as `signoff sim signoff/boncolumn.toml BENCH --corner C --samples 0` on 2026-12-22 (dark_sigma with its 30 fixed-seed samples). Corners are those of the specification: tt (3.3 V, 27 C), ss_hot (3.135 V, 125 C), ss_cold (3.135 V, -40 C) and ff_hot (3.465 V, 125 C).
+All figures are from the schematic with the kit's device models. The tt column comes from `signoff sim signoff/boncolumn.toml BENCH --corner tt --samples 0` runs of the named bench on 2026-12-22, and the worst corner from the whole `signoff run` of `.ci/run` on a clean clone the same day (dark_sigma with its 30 fixed-seed samples at each corner). Corners are those of the specification: tt (3.3 V, 27 C), ss_hot (3.135 V, 125 C), ss_cold (3.135 V, -40 C) and ff_hot (3.465 V, 125 C).
 
 | Row | Limit | tt | Worst corner | Bench |
 |---|---|---|---|---|
 | Dark code | at most 3 LSB | 1 | 2 (ss_cold) | conversion |
 | 100 mV step code against the measured step | within 2% | +0.08% (code 206 for 102.4 mV) | +0.40% (ss_cold) | conversion |
-| Dark-code sigma, 30 samples | at most 0.7 LSB | 0.040 | tt only run so far | dark |
+| Dark-code sigma, 30 samples | at most 0.7 LSB | 0.040 | 0.073 (ss_cold) | dark |
 | Auto-zero settling to 0.25 LSB | at most 1.0 us | 0.567 | 0.625 (ss_hot) | autozero |
 | Auto-zero loop phase margin | at least 60 deg | 89.5 | 89.1 (ff_hot) | stability |
 | Temporal noise at 125 C, estimate | at most 0.8 LSB | 0.54 | 0.56 (ff_hot) | noise |
-| Column power, full-scale line | at most 30 uW | see below | tt only | power |
+| Column power, full-scale line | at most 30 uW | 22.9 | tt only | power |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | no corners | logic |
+
+The power bench runs one full-scale line (code 871) with the logic as its synthesised gate netlist on the kit's cell transistors. Of the 22.9 uW, the pixel follower and column load take 7.4 uW, the preamplifier 5.0 uW, the gain stage 1.1 uW, the clock-gated logic 7.6 uW, and the clock and global count pins that the column loads 1.9 uW.
 
 The noise figure is an estimate: `.noise` of the follower, column load and comparator chain at the operating point of a conversion, shaped by the CDS filter over the dark line's 1.8 us between the two decisions, plus kTC of C_H (148 uV at 125 C). ngspice devices are silent in a transient run, so no transient noise was simulated. A full-scale line, whose decisions lie 12.1 us apart, reads 0.83 to 0.93 LSB, which the bench prints beside the read noise.
 
