@@ -80,7 +80,7 @@ coverrange overrange 0 5f
 creset_miss reset_miss 0 5f
 
 * the cell netlist sets the time step at every clock edge. reltol 1e-3 halves the
-* run time, and moves the line's charge integrals by far less than the power margin.
+* run time. It has not been compared with a whole line at the default 1e-4.
 .option reltol=1e-3
 
 .control

@@ -80,10 +80,12 @@ Power bench run time
    The gate netlist on transistors sets the time step at every clock edge. The
    global count through d_cosim also forces ngspice's trtol to 1. The count is
    now a set of PWL sources written by ``scripts/global_count_pwl.py`` at build
-   time, and the power deck runs with reltol of 1e-3, which brings one line to
-   about 24 minutes on one thread. The KLU solver saved a further 15% but
-   stopped the run with a time step too small at the first crossing, so the
-   deck keeps the default solver.
+   time, and the power deck runs with reltol of 1e-3, which brought one line to
+   26.5 minutes on one thread (``power``, tt, run alone). The KLU solver saved
+   about 12% over the first 0.6 us but stopped the run with a time step too
+   small at the first crossing, so the deck keeps the default solver. The
+   effect of the looser reltol on the line's power was not measured against a
+   whole line at 1e-4.
 
 Power bench start
    The first power run skipped the operating point (``uic``) because the gate
