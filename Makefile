@@ -11,9 +11,9 @@ LOGIC_BUILD := build/logic
 COSIM_BUILD := build/cosim
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all logic logic-bench cosim cosim-smoke stimulus convert signoff test
+.PHONY: all logic logic-bench cosim cosim-smoke stimulus convert signoff test crossings layout
 
-all: logic cosim stimulus
+all: logic cosim stimulus layout
 
 # synthesis to the kit cells and the transistor-level netlist
 logic: $(LOGIC_BUILD)/column_logic.v $(LOGIC_BUILD)/column_logic.sp
@@ -65,11 +65,30 @@ cosim-smoke: cosim
 	@grep -E '^smoke_[a-z_]+ = ' $(COSIM_BUILD)/smoke.log
 
 # global count bus for the power bench, which runs without XSPICE
+# The first window edge is the signal ramp's start (3.35 us) plus d = 15 clocks
+# and the clock's 5 ns phase, so it must move whenever d is taken again.
+SIGNAL_FIRST_EDGE_NS := 3505
+COUNT_DELAY_NS := 1.0
+
 stimulus: build/power/global_count.sp
 
-build/power/global_count.sp: scripts/global_count_pwl.py
+build/power/global_count.sp: scripts/global_count_pwl.py Makefile
 	@mkdir -p build/power
-	$(PYTHON) scripts/global_count_pwl.py $@
+	$(PYTHON) scripts/global_count_pwl.py $@ --first-edge-ns $(SIGNAL_FIRST_EDGE_NS) \
+		--delay-ns $(COUNT_DELAY_NS)
+
+# column core from the kit's device generators. the old GDS is removed first so that
+# a script that stops early leaves none behind.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_BUILD := build/layout
+
+layout: $(LAYOUT_BUILD)/core.gds
+
+$(LAYOUT_BUILD)/core.gds: layout/core.tcl
+	@mkdir -p $(LAYOUT_BUILD)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(LAYOUT_BUILD)/core.log 2>&1
+	@test -s $@ || { tail -20 $(LAYOUT_BUILD)/core.log; exit 1; }
 
 # one line of a dark and a 100 mV column at typical
 convert: all
@@ -80,3 +99,27 @@ signoff: all
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSING_BENCHES := readout fd_droop autozero stability conversion full_scale
+
+# the deck can't know its process, so the full-scale charge overshoots the range at
+# fast devices with the low supply and at slow devices with fast passives
+CROSSING_LOW_CHARGE := ff_hot_low ss_bcs
+
+crossings: all
+	@mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		echo "$$bench $$corner"; done; done | xargs -P 6 -n 2 sh -c \
+		'signoff sim signoff/crossings/crossings.toml $$0 --corner $$1 --samples 0 \
+		--out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.log 2>&1; \
+		echo "$$0 $$1 exit $$?"' | sort > build/crossings/status.txt
+	@for corner in $(CROSSING_LOW_CHARGE); do echo $$corner; done | xargs -P 2 -n 1 sh -c \
+		'signoff sim signoff/crossings/crossings.toml full_scale --corner $$0 --samples 0 \
+		--at full_electrons=7300 --out build/crossings/full_scale_low_$$0 \
+		> build/crossings/full_scale_low_$$0.log 2>&1; \
+		echo "full_scale (7300 e-) $$0 exit $$?"' >> build/crossings/status.txt
+	@cat build/crossings/status.txt
+	@grep -h -E '^[a-z_]+ [a-z_]+: |^row ' build/crossings/*.log > build/crossings/summary.txt || true
+	@cat build/crossings/summary.txt

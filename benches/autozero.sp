@@ -25,8 +25,10 @@ vs2 s2_drive 0 pwl(0 0 400n 0 402n {vdd} 5.400u {vdd} 5.402u 0)
 rs2 s2_drive s2 1k
 cs2 s2 0 50f
 
-* ramp idle at v_az through the ramp buffer
-xramp ramp 0 ramp_generator v_az={v_az} v_top={v_az} lsb_step=0
+* ramp idle at v_az through the ramp buffer. its 20 mV fall at 9 us, above the held
+* node, shows the share of the ramp that feeds through the input pair into top.
+vramp ramp_drive 0 pwl(0 {v_az} 9.0u {v_az} 9.2u {v_az-20m})
+rramp ramp_drive ramp 500
 
 * pixel follower returns the column from full scale to reset as s2 closes.
 * the 100 mV step after s2 opens gives the coupling into top and the droop state.
@@ -41,11 +43,11 @@ xwire_cmp cmp 0 cparasitic c=3f
 xload q qn 0 cmp vddd vddd 0 sg13g2_dfrbp_1
 
 * held state after a full-scale conversion
-.ic v(xcore.top)={v_az-0.53} v(xcore.xcds.bottom)={col_full}
+.ic v(xcore.top)={v_az-0.53} v(xcore.bottom)={col_full}
 
 .control
 save v(xcore.top) v(ramp) v(col) v(s2) v(cmp) i(vcore_a) i(vcore_d)
-tran 1n 10.8u 0 2n
+tran 1n 9.6u 0 2n
 
 let s2_half = vecmax(v(s2)) / 2
 meas tran t_close when v(s2)=$&s2_half rise=1
@@ -67,8 +69,14 @@ meas tran top_after find v(xcore.top) at=7.0u
 meas tran col_after find v(col) at=7.0u
 let coupling = (top_after - top_held) / (col_after - col_before)
 
-meas tran top_droop find v(xcore.top) at=10.7u
+meas tran top_droop find v(xcore.top) at=8.9u
 let droop_mv = (top_droop - top_after) * 1e3
+
+meas tran ramp_before find v(ramp) at=8.9u
+meas tran ramp_after find v(ramp) at=9.5u
+meas tran top_ramped find v(xcore.top) at=9.5u
+let ramp_share = 1 - (top_ramped - top_droop) / (ramp_after - ramp_before)
+let net_gain = coupling / ramp_share
 
 meas tran tail_current avg i(vcore_a) from=5.0u to=5.39u
 meas tran gain_current avg i(vcore_d) from=5.0u to=5.39u
@@ -81,7 +89,9 @@ echo "offset_mv = $&offset_mv"
 echo "injection_mv = $&injection_mv"
 echo "held_step_mv = $&held_step_mv"
 echo "droop_mv = $&droop_mv"
-echo "coupling_g = $&coupling"
+echo "hold_coupling = $&coupling"
+echo "ramp_share = $&ramp_share"
+echo "net_gain = $&net_gain"
 echo "core_vdda_ua = $&vdda_ua"
 echo "core_vddd_ua = $&vddd_ua"
 echo "cmp_az_v = $&cmp_az"

@@ -5,8 +5,9 @@ conversion: one line of a dark and a 100 mV step column, logic through d_cosim
 .include lit_column.sp
 .include logic_pair.sp
 
-* charge of the step pixel, about 100 mV on the column at typical, as the transfer gate leaves part of it on pd
-.param step_electrons=2160
+* charge of the step pixel for a 100 mV column step. the photodiode model keeps part of a
+* lit pixel's charge back on pd, more at low temperature and supply, so the charge follows both.
+.param step_electrons=2190 step_per_kelvin=-1.14 step_per_volt=-906
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -17,6 +18,10 @@ xdark vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
 + fd_dark col_dark cmp_dark d_cmp_dark 0 lit_column electrons=0
 xstep vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
 + fd_step col_step cmp_step d_cmp_step 0 lit_column electrons={step_electrons}
++ per_kelvin={step_per_kelvin} per_volt={step_per_volt}
+
+* the ramp's shift setting, for the figures
+vdshift dshift 0 {d_shift}
 
 xlogic clk logic_rst_n reset_window signal_window d_cmp_dark d_cmp_step
 + dark9 dark8 dark7 dark6 dark5 dark4 dark3 dark2 dark1 dark0
@@ -26,13 +31,20 @@ xlogic clk logic_rst_n reset_window signal_window d_cmp_dark d_cmp_step
 + vddd 0 logic_pair
 
 .control
-save cmp_dark cmp_step col_dark col_step fd_dark fd_step vdda vddd
+save dshift cmp_dark cmp_step col_dark col_step fd_dark fd_step vdda vddd ramp
++ xdark.xchannel.xcore.top xdark.xchannel.xcore.bottom xstep.xchannel.xcore.top xstep.xchannel.xcore.bottom
 + dark9 dark8 dark7 dark6 dark5 dark4 dark3 dark2 dark1 dark0 valid_dark overrange_dark reset_miss_dark
 + step9 step8 step7 step6 step5 step4 step3 step2 step1 step0 valid_step overrange_step reset_miss_step
 tran 1n 14.45u 0 5n
 
 let supply = v(vdda)[0]
 let half = v(vddd)[0] / 2
+let pedestal = 2
+
+* held state set by .ic, as found at time zero
+let top_error = max(abs(v(xdark.xchannel.xcore.top)[0] - v(ramp)[0]), abs(v(xstep.xchannel.xcore.top)[0] - v(ramp)[0]))
+let bottom_error = max(abs(v(xdark.xchannel.xcore.bottom)[0] - supply + 1.7), abs(v(xstep.xchannel.xcore.bottom)[0] - supply + 1.7))
+let held_state_mv = max(top_error, bottom_error) * 1e3
 
 * latched codes and flags
 foreach column dark step
@@ -77,12 +89,15 @@ meas tran col_reset_step find v(col_step) at=$&t_reset_step
 meas tran col_signal_step find v(col_step) at=$&t_signal_step
 let step = col_reset_step - col_signal_step
 let step_mv = step * 1000
-let step_error_pct = 100 * ((code_step - 1) * 0.5m - step) / step
+let step_error_pct = 100 * ((code_step - pedestal) * 0.5m - step) / step
 
 * unquantised codes from the crossing times
-let exact_dark = 1 + ((t_signal_dark - 3.3u) - (t_reset_dark - 1.5u)) / 10n
-let exact_step = 1 + ((t_signal_step - 3.3u) - (t_reset_step - 1.5u)) / 10n
-let reset_count = (t_reset_dark - 1.5u) / 10n
+let exact_dark = pedestal + ((t_signal_dark - 3.35u) - (t_reset_dark - 1.5u)) / 10n
+let exact_step = pedestal + ((t_signal_step - 3.35u) - (t_reset_step - 1.5u)) / 10n
+
+* reset crossing on cmp in clocks from the window's opening. the logic sees it two edges
+* later, so 30 is the centre of the 64-clock window.
+let reset_count = (t_reset_dark - 1.5u) / 10n - v(dshift)[0]
 
 * FD peak during the transfer
 meas tran fd_peak_dark max v(fd_dark) from=2.2u to=2.9u
@@ -102,12 +117,13 @@ let dark_col_shift_lsb = (col_dark_at_reset - col_dark_at_signal) / 0.5m
 
 * settling of the step column at the earliest crossing: its move over the next 0.3 us,
 * less the dark column's, which carries the same droop
-meas tran col_step_early find v(col_step) at=3.6u
-meas tran col_step_later find v(col_step) at=3.9u
-meas tran col_dark_early find v(col_dark) at=3.6u
-meas tran col_dark_later find v(col_dark) at=3.9u
+meas tran col_step_early find v(col_step) at=3.65u
+meas tran col_step_later find v(col_step) at=3.95u
+meas tran col_dark_early find v(col_dark) at=3.65u
+meas tran col_dark_later find v(col_dark) at=3.95u
 let settle_lsb = abs((col_step_early - col_step_later) - (col_dark_early - col_dark_later)) / 0.5m
 
+echo "held_state_mv = $&held_state_mv"
 echo "dark_code = $&code_dark"
 echo "step_code = $&code_step"
 echo "flag_errors_dark = $&flags_dark"

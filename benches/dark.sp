@@ -25,24 +25,30 @@ xlogic clk logic_rst_n reset_window signal_window d_cmp d_idle
 + vddd 0 logic_pair
 
 .control
-save cmp vddd code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
-tran 1n 4.2u 0 5n
+save cmp vddd ramp vdda xdark.xchannel.xcore.top xdark.xchannel.xcore.bottom code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid
+tran 1n 4.4u 0 5n
 
 let half = v(vddd)[0] / 2
+let pedestal = 2
+
+* held state set by .ic, as found at time zero
+let top_error = abs(v(xdark.xchannel.xcore.top)[0] - v(ramp)[0])
+let bottom_error = abs(v(xdark.xchannel.xcore.bottom)[0] - v(vdda)[0] + 1.7)
+let held_state_mv = max(top_error, bottom_error) * 1e3
 
 * latched code, once valid
 let latched = 0
 let weight = 512
 foreach bit 9 8 7 6 5 4 3 2 1 0
   let level = -1
-  meas tran level find v(code$bit) at=4.15u
+  meas tran level find v(code$bit) at=4.35u
   if level > half
     let latched = latched + weight
   end
   let weight = weight / 2
 end
 let level = -1
-meas tran level find v(valid) at=4.15u
+meas tran level find v(valid) at=4.35u
 if level < half
   let latched = 1023
 end
@@ -50,9 +56,10 @@ end
 * unquantised code from cmp's edges
 meas tran t_reset when v(cmp)=$&half rise=1 td=1.5u
 meas tran t_signal when v(cmp)=$&half rise=1 td=3.3u
-let exact = 1 + ((t_signal - 3.3u) - (t_reset - 1.5u)) / 10n
+let exact = pedestal + ((t_signal - 3.35u) - (t_reset - 1.5u)) / 10n
 let agreement = abs(latched - exact)
 
+echo "held_state_mv = $&held_state_mv"
 echo "dark_code_lsb = $&exact"
 echo "latched_code = $&latched"
 echo "code_agreement_lsb = $&agreement"

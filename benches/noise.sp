@@ -10,6 +10,7 @@ noise: follower, column load and comparator chain through the CDS filter, plus k
 .include ../cells/cds.sp
 .include ../cells/preamp.sp
 .include ../cells/gain_stage.sp
+.include core_wires.sp
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -33,9 +34,10 @@ xload col vbload 0 column_load
 
 * the core's blocks, with the hold loop closed at DC only: the inductor stands for
 * the auto-zeroed charge on top, and opens above a fraction of a hertz
-xcds col top out s1 s2 vdda 0 cds
+xcds col top bottom out s1 s2 vdda 0 cds
 xpreamp ramp top out vbtail vdda 0 preamp
 xgain out cmp vbgain vddd 0 gain_stage
+xwires top bottom out cmp 0 core_wires
 lhold out top 1e12
 
 * ramp at V_AZ through the ramp buffer's resistance
@@ -51,15 +53,17 @@ let gain = onoise_spectrum / inoise_spectrum
 * 1 kHz, two decades into the sweep
 let gain_low = gain[80]
 
+* net gain from the column to the decision, as the ramp settings take it
+let g_net = 0.983
+
 * CDS: the two decisions difference the noise with |2 sin(pi f T)|^2. The read noise
 * is taken at the dark crossing interval, and a full-scale line's is printed beside it.
-let coupling = 0.983
-let cds = 4 * sin(pi * f * 1.8u)^2
+let cds = 4 * sin(pi * f * 1.85u)^2
 let shaped_total = integ(out_psd * cds)
-let chain_dark = sqrt(shaped_total[length(shaped_total) - 1]) / gain_low / coupling * 1e6
-let cds = 4 * sin(pi * f * 12.1u)^2
+let chain_dark = sqrt(shaped_total[length(shaped_total) - 1]) / gain_low / g_net * 1e6
+let cds = 4 * sin(pi * f * 11.45u)^2
 let shaped_total = integ(out_psd * cds)
-let chain_full_scale = sqrt(shaped_total[length(shaped_total) - 1]) / gain_low / coupling * 1e6
+let chain_full_scale = sqrt(shaped_total[length(shaped_total) - 1]) / gain_low / g_net * 1e6
 
 * kTC of C_H at this run's temperature
 let kelvin = $temp + 273.15
@@ -67,7 +71,7 @@ let ktc_uv = sqrt(1.380649e-23 * kelvin / 250f) * 1e6
 let noise_lsb = sqrt(chain_dark^2 + ktc_uv^2) / 500
 let full_scale_lsb = sqrt(chain_full_scale^2 + ktc_uv^2) / 500
 
-echo "noise is an estimate from .noise of the schematic plus kTC on C_H, not a transient noise run"
+echo "noise is an estimate from .noise of the schematic, with estimated wire loads on the core, plus kTC on C_H, not a transient noise run"
 echo "chain_uv = $&chain_dark"
 echo "chain_full_scale_uv = $&chain_full_scale"
 echo "ktc_uv = $&ktc_uv"

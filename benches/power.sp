@@ -31,7 +31,7 @@ xcolumn_line pixel_out col pixel_a vrd 0 column_line
 xload col vbload 0 column_load
 xcore col ramp s1 s2 cmp vbtail vbgain core_a core_d 0 core
 xcmp_wire cmp 0 cparasitic c=1.5f
-.ic v(fd)={vdd-0.6} v(xcore.top)={v_az} v(xcore.xcds.bottom)={vdd-1.7}
+.ic v(fd)={vdd-0.6} v(xcore.top)={v_az} v(xcore.bottom)={vdd-1.7}
 
 * global count from the bench counter, as PWL so that no XSPICE device limits the time step
 xcount drive9 drive8 drive7 drive6 drive5 drive4 drive3 drive2 drive1 drive0 0 global_count_bus
@@ -81,16 +81,24 @@ creset_miss reset_miss 0 5f
 
 * the cell netlist sets the time step at every clock edge. reltol 1e-3 halves the
 * run time. It has not been compared with a whole line at the default 1e-4.
-.option reltol=1e-3
+* under gear integration the run stopped with a time step too small just after a
+* clock edge inside the reset window. trapezoidal integration runs the whole line.
+.option reltol=1e-3 method=trap
 
 .control
 save vpixel#branch vcore_a#branch vcore_d#branch vlogic#branch vpin_clk#branch
 + vpin9#branch vpin8#branch vpin7#branch vpin6#branch vpin5#branch
 + vpin4#branch vpin3#branch vpin2#branch vpin1#branch vpin0#branch
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid cmp core_a logic_d
++ ramp xcore.top xcore.bottom
 tran 1n 17.36u 0 2n
 
 let line = 17.36u
+
+* held state set by .ic, as found at time zero
+let top_error = abs(v(xcore.top)[0] - v(ramp)[0])
+let bottom_error = abs(v(xcore.bottom)[0] - v(core_a)[0] + 1.7)
+let held_state_mv = max(top_error, bottom_error) * 1e3
 let last = length(time) - 1
 
 * charge from each supply over the line
@@ -127,6 +135,7 @@ foreach bit 9 8 7 6 5 4 3 2 1 0
   let weight = weight / 2
 end
 
+echo "held_state_mv = $&held_state_mv"
 echo "pixel_uw = $&pixel_uw"
 echo "core_analog_uw = $&core_analog_uw"
 echo "gain_stage_uw = $&gain_stage_uw"

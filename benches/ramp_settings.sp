@@ -1,6 +1,9 @@
 * ramp settings, taken once from the design at the typical corner
-* g_couple is C_H over C_H plus the top node's other capacitance.
-* d_shift is the reset crossing's systematic delay in clocks at typical.
-.param v_az=0.8 g_couple=0.983 d_shift=15
-.param lsb_step={g_couple*0.5m}
-.param v_top={v_az+(32-d_shift)*lsb_step}
+* hold_coupling is C_H over C_H plus the held node's other capacitance. ramp_share is
+* the part of the ramp that is not fed through the input pair into the held node while
+* the ramp is above it. their ratio is the net gain g_net from the column to the decision.
+* d_shift is the reset crossing's systematic delay in clocks.
+.param v_az=0.8 hold_coupling=0.953 ramp_share=0.981 d_shift=15
+.param g_net={hold_coupling/ramp_share}
+.param lsb_step={g_net*0.5m}
+.param v_top={v_az+31*lsb_step}

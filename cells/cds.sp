@@ -1,5 +1,5 @@
 * analog cds: holding capacitor, sampling and auto-zero switches
-.subckt cds col top out s1 s2 vdda vss
+.subckt cds col top bottom out s1 s2 vdda vss
 
 * holding capacitor, 10u x 16.5u gives 249.6 fF with the perimeter term
 xhold top bottom cap_cmim w=10u l=16.5u
@@ -15,8 +15,4 @@ xs2 out s2 top vss sg13_hv_nmos w=0.45u l=0.6u
 xdummy top s2_n top vss sg13_hv_nmos w=0.3u l=0.6u
 xinv_p s2_n s2 vdda vdda sg13_hv_pmos w=0.3u l=0.5u
 xinv_n s2_n s2 vss vss sg13_hv_nmos w=0.3u l=0.6u
-
-* wire loads: bottom plate to substrate, top route to preamp gate and s2
-xwire_bottom bottom vss cparasitic c=3f
-xwire_top top vss cparasitic c=1.5f
 .ends cds

@@ -4,7 +4,7 @@
 .include gain_stage.sp
 
 .subckt core col ramp s1 s2 cmp vbtail vbgain vdda vddd vss
-xcds col top out s1 s2 vdda vss cds
+xcds col top bottom out s1 s2 vdda vss cds
 xpreamp ramp top out vbtail vdda vss preamp
 xgain out cmp vbgain vddd vss gain_stage
 .ends core

@@ -8,7 +8,4 @@ xsource out vbgain vddd vddd sg13_lv_pmos w=0.5u l=1u
 * its gate sets the preamplifier output pole near 0.55 MHz; a smaller gate doubles that
 * bandwidth but raises the comparator noise by a third.
 xinput out in vss vss sg13_hv_nmos w=1u l=2u
-
-* wire load
-xwire_out out vss cparasitic c=2f
 .ends gain_stage

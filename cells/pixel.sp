@@ -2,11 +2,14 @@
 
 .subckt pixel vdda vrd rst_n tx sel pd fd col vss
 
-* reset: minimum width for a small FD junction and turn-off kick, L 0.5 um for the full vdda swing
-xreset fd rst_n vrd vdda sg13_hv_pmos w=0.3u l=0.5u ng=1
+* reset: L 0.5 um for the full vdda swing. the p+ drain in the n-well on vdda leaks into FD
+* at 125 C in proportion to the gate's width, so the width is the kit's minimum.
+xreset fd rst_n vrd vdda sg13_hv_pmos w=0.15u l=0.5u ng=1
 
-* transfer: minimum width for low feedthrough, L 0.6 um because FD sits near vdda - 0.6 V
-xtransfer fd tx pd vss sg13_hv_nmos w=0.3u l=0.6u ng=1
+* transfer: minimum width for low feedthrough, L 0.6 um because FD sits near vdda - 0.6 V.
+* FD is a 0.5 x 0.6 um island, whose n+ leakage to the substrate takes back about a sixth
+* of the reset drain's. the source keeps the wrapper's own area.
+xtransfer fd tx pd vss sg13_hv_nmos w=0.3u l=0.6u ng=1 as=0.102p ps=1.28u ad=0.3p pd=2.2u
 
 * follower: gm about 25 uS at 2.5 uA without loading FD with more gate
 xfollower vdda fd follower vss sg13_hv_nmos w=0.8u l=0.6u ng=1

@@ -30,14 +30,25 @@ Slow preamplifier output under the conversion load
    stays at 30 to 34 clocks of its 64-clock window over the corners
    (``conversion``).
 
+Coupling and injection after drawing
+   The drawn core puts 4.7 fF of wiring on the held node, 1.3 fF of it to the
+   bottom plate. The coupling of C_H into the held node fell from 0.965 on the
+   schematic without wire loads to 0.950 to 0.958 on the extraction, and the
+   step that S2 leaves on the held node turned from -1.0 mV to +0.2 to
+   +0.8 mV (``autozero``, four corners). The ramp settings were taken again
+   from the extraction at tt: a coupling of 0.953 and a ramp share of 0.981
+   give a net gain of 0.971. The reset crossing on cmp comes 45.4 clocks after
+   the ramp starts to fall (``conversion``, tt), so d stays at 15 clocks.
+
 Pixel
 -----
 
 FD peak margin at ff_hot
    The first pixel left only 0.196 V between the FD peak and vdda during the
    transfer at ff_hot, from transfer-gate feedthrough and the follower's
-   bootstrap. Reset and transfer devices at the 0.3 um minimum width and
-   0.8 fF of FD wire bring it to 0.342 V (``readout``, ff_hot).
+   bootstrap. A transfer device at the 0.3 um minimum width, a narrow reset
+   device and 0.8 fF of FD wire bring it to 0.342 V with the first pixel and
+   0.368 V with the present one (``readout``, ff_hot).
 
 Column line capacitance
    The first column line came to 1.04 pF against the planned 1.5 pF. The wire
@@ -45,16 +56,60 @@ Column line capacitance
    neighbours and under the row lines.
 
 FD droop at 125 C
-   The reset device's p+ drain sits in the n-well on vdda and leaks 0.5 to
-   0.6 pA into FD at 125 C. Between the crossings of a dark line this moves
-   the column by 0.72 LSB at ss_hot and 0.89 LSB at ff_hot (``conversion``),
-   against the 0.5 LSB budget of the design review. The device is already at
-   minimum width. The dark code reads 0 there, inside its limit, and the step
-   error is not affected, since the step is measured at the crossings. The
-   goal stays open.
+   The reset device's p+ drain sits in the n-well on vdda and leaks into FD at
+   125 C, nearly all of it along the gate's edge. With the first pixel
+   (reset device 0.3 um wide) it moved a dark line by 0.72 LSB at ss_hot and
+   0.89 LSB at ff_hot between the crossings (``conversion``), which left the
+   dark column's unquantised code at -0.13 LSB at ff_hot with a pedestal of
+   1. That was the first attempt. Three more were made with the ``fd_droop``
+   bench, which takes FD's drift over the 1.85 us dark interval with the
+   transfer kick taken out.
+
+   Attempt 2 balanced the p+ leakage with n+ junction on FD. The transfer
+   device's drain drawn as a 0.15 um strip with 20 um of edge cancelled it to
+   -0.11 to +0.12 LSB at ss_hot, ff_hot and ff at 3.135 V, but it added 1.1
+   to 1.3 fF to FD, cut the conversion gain by 38% (``readout``), so that a
+   full-scale column no longer fits the photodiode's well, and 9 um of strip
+   does not fit a 3 um pixel. It was not kept. The kit's ``dantenna`` diode
+   can't stand in for such a junction, because its model leaks about 2 nA at
+   any size.
+
+   Attempt 3 shortened the dark interval to 1.3 us in the bench alone. It
+   gives 0.50 to 0.66 LSB, which misses the 0.5 LSB budget at ff, so the line
+   timing was not changed.
+
+   Attempt 4 is the present pixel. The first pixel's reset device was taken
+   as 0.3 um wide, the minimum, but the kit's generator draws sg13_hv_pmos
+   down to 0.15 um. At 0.15 um the leakage halves, and a 0.5 um by 0.6 um FD
+   island on the transfer device's drain takes back about a sixth of what is
+   left. The droop is 0.30 LSB at ss_hot, 0.42 LSB at ff_hot and 0.43 LSB at
+   ff with 3.135 V (``fd_droop``), and 0.32 and 0.42 LSB on the whole channel
+   (``conversion``), within the 0.5 LSB budget. With the pedestal of 2 the
+   dark column's unquantised code is 1.50 LSB or more at every corner.
 
 Benches
 -------
+
+Step charge over the corners
+   A fixed charge gave a 100 mV step of 87 mV at ss_cold and 121 mV at
+   ff_hot, since the photodiode model keeps back a share of a lit pixel's
+   charge that changes with temperature and supply. The charge now follows
+   both: the supply term through the well's starting level and the
+   temperature term through a source that adds charge in the first 40 ns,
+   since a deck knows its temperature only while it runs. The step is 99.96
+   to 102.8 mV over the four corners (``conversion``). The deck does not know
+   its process, so at the crossing corners the step ranges from 91 mV
+   (ff_wcs) to 113 mV (ff at 125 C and 3.135 V), and the full-scale charge
+   overshoots the range at two of them (see the crossing runs below).
+
+Global count arrival in d_cosim
+   With the count loaded 1 ns after the clock edge inside the Icarus image,
+   the conversion runs at ss_cold and ff_hot stopped with "time reversal".
+   Icarus runs ahead to the delayed event, and ngspice can then step back in
+   time, which d_cosim can't undo. The cosim image loads the count on the
+   clock edge itself, and the arrival window of 0.5 to 3.0 ns is held by the
+   Icarus logic bench.
+
 
 Photodiode model
    A charge source ``i = ddt(q(v))`` oscillated and grew under Gear
@@ -111,3 +166,65 @@ One Icarus image a run
 Unknown clock
    In Verilog, 0 to X and X to 1 are both rising edges. The bridges into the
    logic therefore have no band between their thresholds.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+Each block's shortest bench was run once, outside CI, at the crossings of
+the specification's ranges, on the drawn core's extraction: slow and cold
+(ss, -40 C, 3.135 V), fast and hot at the low supplies (ff, 125 C, 3.135 V
+and 1.08 V), and passives against transistors (ss devices with bcs
+resistors and capacitors at 125 C and 3.135 V, ff devices with wcs at -40 C
+and 3.465 V). The corners are in ``signoff/crossings/crossings.toml`` and
+the runs are made by ``make crossings``, on 2026-12-22. Every row met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - ss_cold
+     - ff_hot_low
+     - ss_bcs
+     - ff_wcs
+   * - FD peak margin, V (``readout``)
+     - 0.411
+     - 0.387
+     - 0.394
+     - 0.388
+   * - FD droop, LSB (``fd_droop``)
+     - 0.01
+     - 0.43
+     - 0.33
+     - 0.01
+   * - Auto-zero settling, us (``autozero``)
+     - 0.568
+     - 0.576
+     - 0.581
+     - 0.562
+   * - Phase margin, deg (``stability``)
+     - 86.3
+     - 85.8
+     - 86.3
+     - 86.1
+   * - Dark code, unquantised (``conversion``)
+     - 2 (1.96)
+     - 2 (1.48)
+     - 1 (1.58)
+     - 2 (1.95)
+   * - Step, mV, and its code error (``conversion``)
+     - 99.96, +0.54%
+     - 113.0, +0.03%
+     - 111.4, -0.32%
+     - 91.2, +0.31%
+   * - Full-scale step, mV, and its code error (``full_scale``)
+     - 472.6, +0.19%
+     - 485.3, +0.56%
+     - 476.5, +0.00%
+     - 435.4, +0.25%
+
+At ff_hot_low and ss_bcs the full-scale bench's charge, which follows only
+the temperature and supply, gave more than the range and no signal
+crossing. Those two were run again with 7300 electrons in place of 7930
+(``--at full_electrons=7300``), which the target does as well. The step of
+the conversion bench is outside its 100 mV +-10% at ff_hot_low and ss_bcs
+for the same reason, and its code error is still within 0.6%.

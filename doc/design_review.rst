@@ -85,3 +85,120 @@ the sign-off configuration.
        half of the pulse, and the datasheet notes the MIM area.
      - ``conversion`` prints ``settle_lsb`` at 3.6 us (goal: at most
        0.25 LSB), and ``readout`` prints the same from the pixel alone.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, with no simulation,
+gave four cases. Each is listed with the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - At full scale both preamplifier inputs cross near V_AZ - 0.53 V, where
+       the PMOS input pair has little V_SD left, so the crossing delay differs
+       from the reset crossing's. No row converted a code above 250 on
+       transistors, and the model took delay against overdrive at one common
+       mode.
+     - high
+     - A ``full_scale`` bench converts a column about 480 mV below its reset
+       level at every corner, and prints the code against the step measured
+       in the same run, the inputs' common mode at the signal crossing and
+       the delay shift against the reset crossing. The model takes delay
+       against common mode as well as overdrive.
+     - Goal ``review_full_scale`` (within 2%) at every corner. The model half
+       is listed in ``signoff/pending`` until the model is built.
+   * - A2
+     - The comparator and synchroniser delay (d = 15 clocks) used up the
+       early side of the reset window, and a comparator that had tripped
+       before the ramp fell read a short reset count with no flag, so every
+       code of that column read high.
+     - high
+     - Each window opens d clocks after its ramp starts to fall, the ramp top
+       is V_AZ + 31 LSB, and reset_miss is also set when the crossing is
+       already there at the reset window's edge 0.
+     - ``logic_bench`` (crossings before the window, before edge 0 and at
+       edge 1), and the ``early_crossing`` bench on transistors (rows
+       ``early_crossing_flagged`` and ``early_crossing_clear``).
+   * - A3
+     - The dark-sigma row judges the unquantised code, which leaves out the
+       rounding of the two crossings.
+     - high
+     - The row keeps the unquantised code, since the latched codes of one
+       corner are often all equal. A goal bounds sqrt(sigma^2 + 1/4), the
+       rounding of two crossings that share a phase being f(1 - f) at most
+       1/4 LSB^2.
+     - Goal ``dark_sigma_rounded`` (at most 0.7 LSB) on the worst corner's
+       sigma of ``dark``.
+   * - A4
+     - The code latch's closing edge and the global count's arrival were not
+       defined, so a latch enabled by a carry pulse could close while the
+       count changes and hold a torn code.
+     - high
+     - The latch is transparent only for the high clock phase after the
+       carry edge and closes on the falling edge. The global count arrives
+       0.5 to 3.0 ns after the column's rising clock edge.
+     - ``logic_bench`` runs every fixed line with the count arriving at
+       0.5 ns and at 3.0 ns. The flow's constraints on the count inputs are
+       listed in ``signoff/pending`` until the flow is built.
+
+Second round
+------------
+
+The plan was revised after the first whole channel, and the revision was
+read again against the specification and the measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - With the reset device's n-well on vrd, the transfer kick lifts FD
+       0.26 V above the well at ff_hot and the junction discharges FD by tens
+       of millivolts.
+     - high
+     - The well stays on vdda with the FD peak rule, and the droop is cut on
+       its own. The pedestal of 2 LSB meets the black level once the droop is
+       0.76 LSB or less at ff_hot.
+     - Row ``fd_peak_margin``, goal ``review_black_level`` (at least 1.0 LSB
+       at every corner) and goal ``review_droop``.
+   * - 11
+     - Extraction renames the bottom plate that the line benches set with
+       ``.ic``, so it would float from the line start.
+     - high
+     - ``top``, ``bottom`` and ``out`` are nets of the core itself, labelled
+       in the layout's top cell. Each line bench prints how far the held
+       state at time zero is from the state it set. The wire loads moved to a
+       file that only the schematic noise bench includes.
+     - Rows ``held_state_conversion``, ``held_state_dark``,
+       ``held_state_full_scale`` and ``held_state_power`` (at most 1 mV).
+   * - 12
+     - The latched dark codes of one corner are often all equal, which a
+       sigma can't take, and rounding adds up to 1/4 LSB^2, not 1/6.
+     - high
+     - As case A3.
+     - Row ``dark_sigma`` and goal ``dark_sigma_rounded``.
+   * - 13
+     - Build, power bench and the core's analog configuration in series
+       exceed the CI ceiling.
+     - low
+     - The analog configuration runs beside the power bench.
+     - CI wall time, reported with each run.
+   * - 14
+     - An interdigitated input pair needs fingers that the schematic lacked.
+     - low
+     - The input devices have two fingers each (ng = 2), and G and d are
+       taken again after the drawing.
+     - LVS of the core's analog configuration.

@@ -13,6 +13,8 @@ module column_logic (
   output logic       reset_miss
 );
 
+  localparam int SyncStages = 2;
+
   logic       in_window;
   logic       sync_clear_n;
   logic       sync_clk;
@@ -38,6 +40,7 @@ module column_logic (
   logic       force_latch;
   logic       saturated;
   logic       flag_event;
+  logic       early_trip;
 
   // synchroniser
   // The two stages are cleared whenever no window is open, so every window
@@ -73,6 +76,10 @@ module column_logic (
   assign force_latch     = ~signal_window & signal_open & ~valid;
   assign flag_event      = line_start | (reset_counting & (crossed | saturated))
                          | window_edge | resume | carry;
+
+  // A crossing that holds the counter at the synchroniser latency was already
+  // high on edge 0, before the reset ramp fell, so it is flagged as a miss.
+  assign early_trip      = count == 6'(SyncStages);
 
   // clock gates
   // The counter and flag gates hang off the state clock, so only the state
@@ -124,7 +131,7 @@ module column_logic (
         reset_miss <= 1'b0;
       end else if (reset_counting) begin
         held       <= 1'b1;
-        reset_miss <= ~crossed;
+        reset_miss <= ~crossed | early_trip;
       end else begin
         if (resume) running <= 1'b1;
         if (carry | force_latch) valid <= 1'b1;

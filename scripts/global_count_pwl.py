@@ -1,15 +1,21 @@
 """Writes the bench global count as ten PWL sources, for decks without XSPICE.
 
-The count follows benches/cosim/global_counter.sv: rising clock edge e of the
-signal window loads e - 62 (0 before, 1023 at most), full scale is held for one
-edge after the window, and the count is 0 again from the next edge.
+The count follows benches/cosim/global_counter.sv. Rising clock edge e of the
+signal window loads e - 61 (0 before, 1023 at most), full scale is held for one
+edge after the window, and the count is 0 again from the next edge. Each change
+starts a set delay after its clock edge, and the whole edge must fall inside the
+0.5 ns to 3.0 ns in which the count may change at the column's pins.
 """
 
 import argparse
 import sys
 
-START = 62
+PEDESTAL = 2
+START = 63 - PEDESTAL
 FULL = 1023
+EARLIEST_S = 0.5e-9
+LATEST_S = 3.0e-9
+EDGE_S = 200e-12
 
 
 def counts(window_edges):
@@ -40,7 +46,7 @@ def source(name, node, changes, delay_s, edge_s):
     return "\n".join(lines)
 
 
-def deck(first_edge_s, period_s, window_edges, delay_s=100e-12, edge_s=200e-12):
+def deck(first_edge_s, period_s, window_edges, delay_s=1.0e-9, edge_s=EDGE_S):
     nodes = [f"drive{bit}" for bit in range(9, -1, -1)]
     parts = ["* global count bus, written by scripts/global_count_pwl.py",
              f".subckt global_count_bus {' '.join(nodes)} vss"]
@@ -54,13 +60,17 @@ def deck(first_edge_s, period_s, window_edges, delay_s=100e-12, edge_s=200e-12):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("output")
-    parser.add_argument("--first-edge-ns", type=float, default=3305.0)
+    parser.add_argument("--first-edge-ns", type=float, default=3505.0)
     parser.add_argument("--period-ns", type=float, default=10.0)
     parser.add_argument("--window-edges", type=int, default=1100)
+    parser.add_argument("--delay-ns", type=float, default=1.0)
     args = parser.parse_args(argv)
-    if args.period_ns <= 0 or args.window_edges <= START:
-        parser.error("the period must be positive and the window longer than 62 edges")
-    text = deck(args.first_edge_ns * 1e-9, args.period_ns * 1e-9, args.window_edges)
+    if not args.period_ns > 0 or args.window_edges <= START:
+        parser.error(f"the period must be positive and the window longer than {START} edges")
+    delay_s = args.delay_ns * 1e-9
+    if not EARLIEST_S <= delay_s <= LATEST_S - EDGE_S:
+        parser.error("each count edge must lie 0.5 ns to 3.0 ns after its clock edge")
+    text = deck(args.first_edge_ns * 1e-9, args.period_ns * 1e-9, args.window_edges, delay_s)
     with open(args.output, "w") as file:
         file.write(text)
     return 0

@@ -27,7 +27,9 @@ module column_logic_cosim (
   assign reset_window  = inputs[2];
   assign signal_window = inputs[3];
 
-  global_counter counter (
+  // ngspice may step back in time after Icarus has run ahead, which d_cosim
+  // can't undo, so the count loads on the clock edge itself here
+  global_counter #(.Arrival(0.0)) counter (
     .clk          (clk),
     .signal_window(signal_window),
     .count        (global_count)

@@ -1,12 +1,15 @@
 `timescale 1ns / 1ps
 
-module global_counter (
+module global_counter #(
+  parameter real Arrival = 1.0
+) (
   input  logic       clk,
   input  logic       signal_window,
   output logic [9:0] count
 );
 
-  localparam int Start = 62;
+  localparam int Pedestal = 2;
+  localparam int Start = 63 - Pedestal;
   localparam int Full = 1023;
 
   int   position;
@@ -18,20 +21,22 @@ module global_counter (
     window_seen = 1'b0;
   end
 
-  // edge e of the window loads e - 62, clipped to 0 and full scale
+  // edge e of the window loads e - 61, clipped to 0 and full scale
   // Full scale is held for the first edge after the window so that
   // unlatched columns capture it, and the count is 0 again from the next.
+  // Each load reaches the columns Arrival ns after its clock edge, anywhere
+  // from 0.5 ns to 3.0 ns on the chip.
   always @(posedge clk) begin
     if (signal_window) begin
       position = window_seen ? position + 1 : 0;
       if (position < Start)
-        count <= '0;
+        count <= #(Arrival) '0;
       else if (position - Start > Full)
-        count <= 10'(Full);
+        count <= #(Arrival) 10'(Full);
       else
-        count <= 10'(position - Start);
+        count <= #(Arrival) 10'(position - Start);
     end else if (!window_seen) begin
-      count <= '0;
+      count <= #(Arrival) '0;
     end
     window_seen <= signal_window;
   end

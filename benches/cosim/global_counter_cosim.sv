@@ -5,7 +5,9 @@ module global_counter_cosim (
   output logic [0:9] outputs
 );
 
-  global_counter counter (
+  // ngspice may step back in time after Icarus has run ahead, which d_cosim
+  // can't undo, so the count loads on the clock edge itself here
+  global_counter #(.Arrival(0.0)) counter (
     .clk          (inputs[0]),
     .signal_window(inputs[1]),
     .count        (outputs)

@@ -1,20 +1,20 @@
 boncolumn d_cosim smoke test, a dark column and a 100 LSB step in one line
 
-.param vddd=1.2
+.param vddd=1.2 d_shift=15
 .include ../line_timing.sp
 
 xcontrols clk rst_n reset_window signal_window 0 logic_controls
 
 * comparator outputs, crossings off the clock grid
 * Both reset crossings are first sampled by reset edge 32 (k_rst = 34). The
-* dark signal crossing is first sampled by signal edge 32 (code 1) and the step
-* crossing by signal edge 131 (code 100).
-vdark dark_drive 0 pwl(0 0 1.8153u 0 1.8155u {vddd} 2.250u {vddd} 2.2502u 0
-+ 3.6213u 0 3.6215u {vddd})
+* dark signal crossing is first sampled by signal edge 32 (code 2) and the step
+* crossing by signal edge 130 (code 100).
+vdark dark_drive 0 pwl(0 0 1.9683u 0 1.9685u {vddd} 2.300u {vddd} 2.3002u 0
++ 3.8213u 0 3.8215u {vddd})
 rdark dark_drive cmp_dark 200
 cdark cmp_dark 0 10f
-vstep step_drive 0 pwl(0 0 1.8247u 0 1.8249u {vddd} 2.250u {vddd} 2.2502u 0
-+ 4.6117u 0 4.6119u {vddd})
+vstep step_drive 0 pwl(0 0 1.9677u 0 1.9679u {vddd} 2.300u {vddd} 2.3002u 0
++ 4.8017u 0 4.8019u {vddd})
 rstep step_drive cmp_step 200
 cstep cmp_step 0 10f
 
@@ -78,14 +78,14 @@ set num_threads=1
 save dark9 dark8 dark7 dark6 dark5 dark4 dark3 dark2 dark1 dark0 valid_dark
 + overrange_dark reset_miss_dark step9 step8 step7 step6 step5 step4 step3 step2
 + step1 step0 valid_step overrange_step reset_miss_step
-tran 0.2n 5.2u 0 1n
+tran 0.2n 5.4u 0 1n
 
 foreach column dark step
   let code = 0
   let weight = 512
   foreach bit 9 8 7 6 5 4 3 2 1 0
     let level = -1
-    meas tran level find v($column$bit) at=5.1u
+    meas tran level find v($column$bit) at=5.3u
     if level > 0.6
       let code = code + weight
     end
@@ -95,9 +95,9 @@ foreach column dark step
   meas tran t_valid when v(valid_$column)=0.6 rise=1
   let t_valid_ns = t_valid * 1e9
   let overrange_v = -1
-  meas tran overrange_v find v(overrange_$column) at=5.1u
+  meas tran overrange_v find v(overrange_$column) at=5.3u
   let reset_miss_v = -1
-  meas tran reset_miss_v find v(reset_miss_$column) at=5.1u
+  meas tran reset_miss_v find v(reset_miss_$column) at=5.3u
   echo "smoke_code_$column = $&code"
   echo "smoke_valid_ns_$column = $&t_valid_ns"
   echo "smoke_overrange_v_$column = $&overrange_v"

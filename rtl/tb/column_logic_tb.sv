@@ -3,15 +3,19 @@
 module column_logic_tb;
 
   localparam real LinePeriod = 17360.0;
-  localparam real ResetOpen = 1500.0;
-  localparam real ResetClose = 2140.0;
-  localparam real SignalOpen = 3300.0;
-  localparam real SignalClose = 14300.0;
+  localparam real ResetOpen = 1650.0;
+  localparam real ResetClose = 2290.0;
+  localparam real RampRestore = 2300.0;
+  localparam real SignalOpen = 3500.0;
+  localparam real SignalClose = 14500.0;
+  localparam real RampIdle = 14550.0;
+  localparam real EarlyArrival = 0.5;
+  localparam real LateArrival = 3.0;
   localparam int  ResetEdges = 64;
   localparam int  SignalEdges = 1100;
   localparam int  SyncStages = 2;
-  localparam int  GlobalStart = 62;
-  localparam int  Pedestal = 1;
+  localparam int  GlobalStart = 61;
+  localparam int  Pedestal = 2;
   localparam int  NoCode = -9999;
 
   logic       clk = 1'b0;
@@ -20,6 +24,9 @@ module column_logic_tb;
   logic       reset_window = 1'b0;
   logic       signal_window = 1'b0;
   logic [9:0] global_count;
+  logic [9:0] early_count;
+  logic [9:0] late_count;
+  bit         late_arrival = 1'b0;
   logic [9:0] code;
   logic       valid;
   logic       overrange;
@@ -42,11 +49,20 @@ module column_logic_tb;
     .reset_miss   (reset_miss)
   );
 
-  global_counter counter (
+  // count arriving at both ends of its delay range
+  global_counter #(.Arrival(EarlyArrival)) early_counter (
     .clk          (clk),
     .signal_window(signal_window),
-    .count        (global_count)
+    .count        (early_count)
   );
+
+  global_counter #(.Arrival(LateArrival)) late_counter (
+    .clk          (clk),
+    .signal_window(signal_window),
+    .count        (late_count)
+  );
+
+  assign global_count = late_arrival ? late_count : early_count;
 
   // rising edges at 5 ns + k * 10 ns
   initial begin
@@ -76,10 +92,8 @@ module column_logic_tb;
   // reference pipeline
   // Window edges sit 5 ns + 10 ns k after the window opens. The first edge
   // that samples cmp high is k, and the logic sees it SyncStages edges later.
-  function automatic int seen_edge(input real crossing);
-    int k;
-    k = (crossing < 5.0) ? 0 : int'($ceil((crossing - 5.0) / 10.0));
-    return k + SyncStages;
+  function automatic int first_sample(input real crossing);
+    return (crossing < 5.0) ? 0 : int'($ceil((crossing - 5.0) / 10.0));
   endfunction
 
   function automatic int clip(input int value, input int low, input int high);
@@ -98,16 +112,18 @@ module column_logic_tb;
     real t0;
     int  k_rst, k_sig, n_rst, carry_edge, latch_edge;
     int  expected_code;
-    bit  expected_miss, expected_over;
+    bit  early_trip, no_reset, expected_miss, expected_over;
     real latch_time, valid_time;
     logic [9:0] code_before, code_latched;
 
     t0 = lines_run * LinePeriod;
 
-    k_rst = has_reset ? seen_edge(reset_crossing) : ResetEdges + SyncStages;
-    expected_miss = k_rst > ResetEdges - 1;
-    n_rst = expected_miss ? ResetEdges - 1 : k_rst;
-    k_sig = has_signal ? seen_edge(signal_crossing) : SignalEdges + SyncStages;
+    k_rst = SyncStages + (has_reset ? first_sample(reset_crossing) : ResetEdges);
+    early_trip = k_rst == SyncStages;
+    no_reset = k_rst > ResetEdges - 1;
+    expected_miss = early_trip || no_reset;
+    n_rst = no_reset ? ResetEdges - 1 : k_rst;
+    k_sig = SyncStages + (has_signal ? first_sample(signal_crossing) : SignalEdges);
     carry_edge = k_sig + 63 - n_rst;
     expected_over = k_sig > SignalEdges - 1 || carry_edge > SignalEdges - 1;
     latch_edge = expected_over ? SignalEdges : carry_edge;
@@ -116,7 +132,7 @@ module column_logic_tb;
 
     if (intended != NoCode && clip(intended, 0, 1023) != expected_code)
       fail(name, $sformatf("case gives code %0d, meant %0d", expected_code, intended));
-    if (intended != NoCode && !expected_miss && !expected_over
+    if (intended != NoCode && !no_reset && !expected_over
         && k_sig - k_rst + Pedestal != intended)
       fail(name, $sformatf("table gives %0d, meant %0d", k_sig - k_rst + Pedestal, intended));
 
@@ -135,7 +151,7 @@ module column_logic_tb;
       begin : comparator
         // auto-zero leaves the comparator toggling near its trip point
         wait_until(t0 + 400.0);
-        repeat (40) begin
+        while ($realtime < t0 + 1400.0) begin
           #($urandom_range(1000, 4000) / 100.0);
           cmp = ~cmp;
         end
@@ -149,7 +165,7 @@ module column_logic_tb;
             #3.0 cmp = 1'b1;
           end
         end
-        wait_until(t0 + 2250.0);
+        wait_until(t0 + RampRestore);
         cmp = 1'b0;
         if (has_signal) begin
           wait_until(t0 + SignalOpen + signal_crossing);
@@ -159,7 +175,7 @@ module column_logic_tb;
             #3.0 cmp = 1'b1;
           end
         end
-        wait_until(t0 + 14352.0);
+        wait_until(t0 + RampIdle);
         cmp = 1'b0;
       end
 
@@ -202,8 +218,9 @@ module column_logic_tb;
         if (reset_miss !== expected_miss)
           fail(name, $sformatf("reset_miss %b at the line end, expected %b",
                                reset_miss, expected_miss));
-        $display("line %0d %0s: k_rst %0d k_sig %0d code %0d expected %0d over %b miss %b",
-                 lines_run, name, k_rst, k_sig, code, expected_code, overrange, reset_miss);
+        $display("line %0d %0s, count at %0.1f ns: k_rst %0d k_sig %0d code %0d expected %0d over %b miss %b",
+                 lines_run, name, late_arrival ? LateArrival : EarlyArrival, k_rst, k_sig,
+                 code, expected_code, overrange, reset_miss);
       end
     join
 
@@ -221,24 +238,20 @@ module column_logic_tb;
     return crossing_for(k_rst - Pedestal + wanted - SyncStages, before_edge);
   endfunction
 
-  initial begin
-    int planned;
+  // reset crossing seen at edge 32 unless a case moves it
+  task automatic run_fixed_lines;
     real reset_crossing;
-    int k_rst;
+    int  k_rst;
 
-    void'($urandom(seed));
-
-    // reset crossing seen at edge 32 in the fixed cases
     reset_crossing = crossing_for(30, 3.7);
     k_rst = 32;
-    planned = 0;
 
     run_line("code -5", 1, reset_crossing, 1, signal_for(k_rst, -5, 6.1), -5, 0);
     run_line("code -2", 1, reset_crossing, 1, signal_for(k_rst, -2, 0.6), -2, 0);
     run_line("code -1", 1, reset_crossing, 1, signal_for(k_rst, -1, 9.4), -1, 1);
     run_line("code 0", 1, reset_crossing, 1, signal_for(k_rst, 0, 4.2), 0, 0);
     run_line("code 1", 1, reset_crossing, 1, signal_for(k_rst, 1, 2.9), 1, 0);
-    run_line("code 2", 1, reset_crossing, 1, signal_for(k_rst, 2, 7.3), 2, 1);
+    run_line("code P", 1, reset_crossing, 1, signal_for(k_rst, Pedestal, 7.3), Pedestal, 1);
     run_line("code 100", 1, reset_crossing, 1, signal_for(k_rst, 100, 5.5), 100, 0);
     run_line("code 1022", 1, reset_crossing, 1, signal_for(k_rst, 1022, 1.1), 1022, 0);
     run_line("code 1023", 1, reset_crossing, 1, signal_for(k_rst, 1023, 8.8), 1023, 0);
@@ -253,11 +266,27 @@ module column_logic_tb;
              signal_for(63, 40, 6.6), 40, 0);
     run_line("reset seen one edge late", 1, crossing_for(62, 1.5), 1,
              crossing_for(200, 6.6), NoCode, 0);
-    run_line("crossings before both windows", 1, -20.0, 1, -35.0, 1, 0);
+    run_line("reset tripped before the window", 1, -40.0, 1, signal_for(2, 33, 3.3), 33, 0);
+    run_line("reset tripped before edge 0", 1, 2.5, 1, signal_for(2, 500, 4.0), 500, 1);
+    run_line("reset first sampled by edge 1", 1, crossing_for(1, 9.5), 1,
+             signal_for(3, 7, 2.0), 7, 0);
+    run_line("crossings before both windows", 1, -20.0, 1, -35.0, Pedestal, 0);
     run_line("deep negative code", 1, crossing_for(61, 0.9), 1, -35.0, NoCode, 1);
-    planned += 18;
+  endtask
 
-    // random crossings, fixed seed
+  initial begin
+    int planned;
+
+    void'($urandom(seed));
+    planned = 0;
+
+    late_arrival = 1'b0;
+    run_fixed_lines();
+    late_arrival = 1'b1;
+    run_fixed_lines();
+    planned += 2 * 21;
+
+    // random crossings and count arrival, fixed seed
     repeat (24) begin
       bit  has_reset, has_signal;
       real reset_time, signal_time;
@@ -265,6 +294,7 @@ module column_logic_tb;
       has_signal = $urandom_range(0, 9) != 0;
       reset_time = crossing_for($urandom_range(0, 66), $urandom_range(50, 950) / 100.0);
       signal_time = crossing_for($urandom_range(0, 1110), $urandom_range(50, 950) / 100.0);
+      late_arrival = $urandom_range(0, 1);
       run_line("random", has_reset, reset_time, has_signal, signal_time, NoCode,
                $urandom_range(0, 1));
     end

@@ -76,13 +76,13 @@ module reset_tb;
   end
 
   task automatic line_windows(input real t0);
-    wait_until(t0 + 1500.0);
+    wait_until(t0 + 1650.0);
     reset_window = 1'b1;
-    wait_until(t0 + 2140.0);
+    wait_until(t0 + 2290.0);
     reset_window = 1'b0;
-    wait_until(t0 + 3300.0);
+    wait_until(t0 + 3500.0);
     signal_window = 1'b1;
-    wait_until(t0 + 14300.0);
+    wait_until(t0 + 14500.0);
     signal_window = 1'b0;
   endtask
 

@@ -1,0 +1,104 @@
+full_scale: one line of a column about 480 mV below its reset level, logic through d_cosim
+
+.include ramp_settings.sp
+.include line_bench.sp
+.include lit_column.sp
+.include logic_pair.sp
+
+* charge for about 480 mV on the column. the share that the photodiode model keeps back
+* changes with temperature and supply differently at full scale, so its terms are its own.
+.param full_electrons=7930 full_per_kelvin=2.2 full_per_volt=-2900
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2
++ clk logic_rst_n reset_window signal_window ramp 0 line_bench
+
+xfull vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
++ fd col cmp d_cmp 0 lit_column electrons={full_electrons}
++ per_kelvin={full_per_kelvin} per_volt={full_per_volt}
+
+* the image's second column sees no crossing
+aidle [0] [d_idle] idle_bridge
+.model idle_bridge adc_bridge(in_low=0.5 in_high=0.5)
+
+xlogic clk logic_rst_n reset_window signal_window d_cmp d_idle
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ valid overrange reset_miss
++ idle9 idle8 idle7 idle6 idle5 idle4 idle3 idle2 idle1 idle0
++ idle_valid idle_overrange idle_reset_miss
++ vddd 0 logic_pair
+
+.control
+save cmp col ramp vdda vddd xfull.xchannel.xcore.top xfull.xchannel.xcore.bottom
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid overrange reset_miss
+tran 1n 14.6u 0 5n
+
+let half = v(vddd)[0] / 2
+let pedestal = 2
+
+* held state set by .ic, as found at time zero
+let top_error = abs(v(xfull.xchannel.xcore.top)[0] - v(ramp)[0])
+let bottom_error = abs(v(xfull.xchannel.xcore.bottom)[0] - v(vdda)[0] + 1.7)
+let held_state_mv = max(top_error, bottom_error) * 1e3
+
+* latched code and flags
+let code = 0
+let weight = 512
+foreach bit 9 8 7 6 5 4 3 2 1 0
+  let level = -1
+  meas tran level find v(code$bit) at=14.55u
+  if level > half
+    let code = code + weight
+  end
+  let weight = weight / 2
+end
+let flags = 0
+foreach flag overrange reset_miss
+  let level = -1
+  meas tran level find v($flag) at=14.55u
+  if level > half
+    let flags = flags + 1
+  end
+end
+let level = -1
+meas tran level find v(valid) at=14.55u
+if level < half
+  let flags = flags + 1
+end
+
+* decisions on cmp, and where the ramp met the held node
+meas tran t_reset when v(cmp)=$&half rise=1 td=1.5u
+meas tran t_signal when v(cmp)=$&half rise=1 td=3.3u
+meas tran t_meet_reset when v(ramp)=v(xfull.xchannel.xcore.top) fall=1 td=1.5u
+meas tran t_meet_signal when v(ramp)=v(xfull.xchannel.xcore.top) fall=1 td=3.35u
+
+* column step between the two decisions
+meas tran col_reset find v(col) at=$&t_reset
+meas tran col_signal find v(col) at=$&t_signal
+let step = col_reset - col_signal
+let step_mv = step * 1e3
+let full_scale_error_pct = 100 * ((code - pedestal) * 0.5m - step) / step
+let exact = pedestal + ((t_signal - 3.35u) - (t_reset - 1.5u)) / 10n
+
+* common mode of the preamplifier inputs where the ramp meets the held node, and the
+* comparator's delay there against the reset crossing's
+meas tran cm_reset find v(ramp) at=$&t_meet_reset
+meas tran cm_signal find v(ramp) at=$&t_meet_signal
+let delay_reset_ns = (t_reset - t_meet_reset) * 1e9
+let delay_signal_ns = (t_signal - t_meet_signal) * 1e9
+let delay_shift_lsb = (delay_signal_ns - delay_reset_ns) / 10
+
+echo "held_state_mv = $&held_state_mv"
+echo "full_scale_code = $&code"
+echo "full_scale_exact_lsb = $&exact"
+echo "flag_errors = $&flags"
+echo "step_mv = $&step_mv"
+echo "full_scale_error_pct = $&full_scale_error_pct"
+echo "input_cm_reset_v = $&cm_reset"
+echo "input_cm_signal_v = $&cm_signal"
+echo "delay_reset_ns = $&delay_reset_ns"
+echo "delay_signal_ns = $&delay_signal_ns"
+echo "delay_shift_lsb = $&delay_shift_lsb"
+.endc
+.end

@@ -16,26 +16,28 @@ boncolumn is one column of the readout of an automotive camera sensor on IHP SG1
 
 ## Results
 
-All figures are from the schematic with the kit's device models. The tt column comes from `signoff sim signoff/boncolumn.toml BENCH --corner tt --samples 0` runs of the named bench on 2026-12-22, and the worst corner from the whole `signoff run` of `.ci/run` on a clean clone the same day (dark_sigma with its 30 fixed-seed samples at each corner). Corners are those of the specification: tt (3.3 V, 27 C), ss_hot (3.135 V, 125 C), ss_cold (3.135 V, -40 C) and ff_hot (3.465 V, 125 C).
+The core (C_H, both switches, the preamplifier and the gain stage) is drawn in Magic (`layout/core.tcl`, 12.0 um by 20.2 um) and passes the kit's KLayout DRC and an LVS match in its own configuration, `signoff/core.toml`. Every bench that instantiates the core simulates its extraction (capacitance only). The pixel, the column load and the bench parts are schematics with estimated wire loads. The noise estimate stays on the schematic with the core's estimated wire loads, because it reaches inside the comparator loop.
 
-| Row | Limit | tt | Worst corner | Bench |
-|---|---|---|---|---|
-| Dark code | at most 3 LSB | 1 | 2 (ss_cold) | conversion |
-| 100 mV step code against the measured step | within 2% | +0.08% (code 206 for 102.4 mV) | +0.40% (ss_cold) | conversion |
-| Dark-code sigma, 30 samples | at most 0.7 LSB | 0.040 | 0.073 (ss_cold) | dark |
-| Auto-zero settling to 0.25 LSB | at most 1.0 us | 0.567 | 0.625 (ss_hot) | autozero |
-| Auto-zero loop phase margin | at least 60 deg | 89.5 | 89.1 (ff_hot) | stability |
-| Temporal noise at 125 C, estimate | at most 0.8 LSB | 0.54 | 0.56 (ff_hot) | noise |
-| Column power, full-scale line | at most 30 uW | 22.9 | tt only | power |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | no corners | logic |
+The tt column comes from `signoff sim signoff/boncolumn.toml BENCH --corner tt --samples 0` runs of the named bench, and the worst corner from the whole `signoff run` of `.ci/run` on a clean clone (dark_sigma with its 30 fixed-seed samples at each corner), all on 2026-12-22. Corners are those of the specification: tt (3.3 V, 27 C), ss_hot (3.135 V, 125 C), ss_cold (3.135 V, -40 C) and ff_hot (3.465 V, 125 C).
 
-The power bench runs one full-scale line (code 871) with the logic as its synthesised gate netlist on the kit's cell transistors. Of the 22.9 uW, the pixel follower and column load take 7.4 uW, the preamplifier 5.0 uW, the gain stage 1.1 uW, the clock-gated logic 7.6 uW, and the clock and global count pins that the column loads 1.9 uW.
+| Row | Limit | tt | Worst corner | Core | Bench |
+|---|---|---|---|---|---|
+| Dark code | at most 3 LSB | 2 | 2 | extracted | conversion |
+| 100 mV step code against the measured step | within 2% | +0.22% (code 205 for 101.3 mV) | +0.54% (ss_cold) | extracted | conversion |
+| Dark-code sigma, 30 samples | at most 0.7 LSB | DARK_TT | DARK_WORST | extracted | dark |
+| Auto-zero settling to 0.25 LSB | at most 1.0 us | 0.569 | 0.629 (ss_hot) | extracted | autozero |
+| Auto-zero loop phase margin | at least 60 deg | 86.4 | PM_WORST | extracted | stability |
+| Temporal noise at 125 C, estimate | at most 0.8 LSB | NOISE_TT | NOISE_WORST | schematic | noise |
+| Column power, full-scale line | at most 30 uW | POWER_TT | tt only | extracted | power |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | no corners | | logic |
 
-The noise figure is an estimate: `.noise` of the follower, column load and comparator chain at the operating point of a conversion, shaped by the CDS filter over the dark line's 1.8 us between the two decisions, plus kTC of C_H (148 uV at 125 C). ngspice devices are silent in a transient run, so no transient noise was simulated. A full-scale line, whose decisions lie 12.1 us apart, reads 0.83 to 0.93 LSB, which the bench prints beside the read noise.
+The power bench runs one full-scale line (code POWER_CODE) with the logic as its synthesised gate netlist on the kit's cell transistors. POWER_BREAKDOWN
 
-The design review's own figures are bounded by goals. The FD peak stays 0.34 V or more below vdda during the transfer, the reset crossing falls at 30 to 34 clocks of its 64-clock window, and the column settles to 0.09 LSB by the earliest crossing. The FD droop between the crossings is 0.72 LSB at ss_hot and 0.89 LSB at ff_hot against a 0.5 LSB goal (see the design notes). It is listed as open.
+The noise figure is an estimate: `.noise` of the follower, column load and comparator chain at the operating point of a conversion, shaped by the CDS filter over the dark line's 1.85 us between the two decisions, plus kTC of C_H (148 uV at 125 C). ngspice devices are silent in a transient run, so no transient noise was simulated. A full-scale line, whose decisions lie 11.45 us apart, reads higher, and the bench prints it beside the read noise.
 
-Rows not yet met or built stand in `signoff/pending`, which CI prints: the model rows (INL and the model's agreement), the logic's flow rows, the drawn core and its layout fault, the second circuit fault, and the runs at the crossings of the specification's ranges.
+The project's own rows and goals hold the design review's figures. At every corner the held state that each line bench sets takes hold, a column whose comparator has tripped before the reset ramp falls sets reset_miss and a normal one does not, the dark column's unquantised code is 1.50 LSB or more (black level), the FD droop between the crossings is 0.42 LSB or less, the FD peak stays 0.37 V or more below vdda, and a step about 480 mV below the reset level converts within 0.65% of the step measured in the same run (`full_scale`). The dark code's sigma with the rounding of its two crossings, sqrt(sigma^2 + 1/4), is held to 0.7 LSB as a goal.
+
+Rows not yet met or built stand in `signoff/pending`, which CI prints: the model rows (INL and the model's agreement), the logic's flow rows, and the second circuit fault, which moves a figure of the model.
 
 ## Use
 
@@ -46,7 +48,7 @@ make convert      # builds the logic and converts a dark and a 100 mV row at typ
 .ci/run           # installs what it needs, builds, runs the sign-off and the tests
 ```
 
-`make test` runs the short tests of the project's scripts alone.
+`make test` runs the short tests of the project's scripts alone. `make layout` draws the core into `build/layout/core.gds`, and `scripts/plot_core_layout.py` (run with `$PYTHON_EXE`, which has the klayout module) makes `doc/core_layout.png` from it. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and the design notes record its results.
 
 ## Sign-off
 
@@ -57,9 +59,10 @@ The project needs `signoff`, the sign-off tool installed on its machines. CI run
 | Folder | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit a file: pixel, column_load, cds, preamp, gain_stage, core and channel |
+| `layout/` | The Magic script that draws the core from the kit's device generators |
 | `rtl/` | The column logic in SystemVerilog and its Icarus testbenches |
 | `benches/` | ngspice decks and bench parts (photodiode model, column line, references, line timing, ramp), and the d_cosim wrappers |
-| `scripts/` | Yosys synthesis, the gate netlist writer and the global count stimulus |
-| `signoff/` | The sign-off configuration, the copy of the locked limits and the list of open items |
-| `doc/` | The design review table and the design notes |
+| `scripts/` | Yosys synthesis, the gate netlist writer, the global count stimulus and the core's layout plot |
+| `signoff/` | The sign-off configurations of the channel and of the drawn core, the copy of the locked limits, the list of open items, and the corners of the crossing runs |
+| `doc/` | The design review table, the design notes and the plot of the drawn core |
 | `tests/` | Tests of the scripts, their cases, and the planted faults |
