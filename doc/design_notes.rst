@@ -142,6 +142,21 @@ Power bench run time
    effect of the looser reltol on the line's power was not measured against a
    whole line at 1e-4.
 
+Power bench integration
+   With the revised logic and line timing, the power deck stopped with a time
+   step too small just after a clock edge inside the reset window, at 1.84 to
+   1.93 us (``power``, tt), under gear integration at reltol 1e-3, 5e-4 and
+   with itl4 of 100 or looser abstol and vntol. Gear at reltol 2e-4, or with
+   trtol 3, ran past it but took 25 to 60% longer, and one whole line with
+   trtol 3 took 40 minutes under load (22.97 uW). Trapezoidal integration at
+   reltol 1e-3 ran a whole line in 27 minutes with other runs beside it, and
+   the deck now uses it. The cause inside the gate netlist was not found.
+
+Dark bench at one schematic sample
+   One of the 30 mismatch samples of the dark bench on the schematic core at
+   ss_hot (sample 12) stopped with a time step too small at the reset
+   crossing. The 120 runs on the extraction, which CI makes, all completed.
+
 Power bench start
    The first power run skipped the operating point (``uic``) because the gate
    netlist seemed unlikely to converge. The column load's bias line then
