@@ -151,6 +151,12 @@ Power bench integration
    trtol 3 took 40 minutes under load (22.97 uW). Trapezoidal integration at
    reltol 1e-3 ran a whole line in 27 minutes with other runs beside it, and
    the deck now uses it. The cause inside the gate netlist was not found.
+   Under trapezoidal integration the same line draws 23.85 uW (``power`` in
+   the CI run), 0.9 uW more than under gear at trtol 3. Which of the two is
+   closer was not settled, and both are well inside 30 uW. In the CI run the
+   power bench started about 10 minutes in, after the dark and conversion
+   runs whose rows come first, and took about 34 minutes, so the whole CI run
+   took 48 minutes against its 40.
 
 Dark bench at one schematic sample
    One of the 30 mismatch samples of the dark bench on the schematic core at

@@ -18,7 +18,7 @@ boncolumn is one column of the readout of an automotive camera sensor on IHP SG1
 
 The core (C_H, both switches, the preamplifier and the gain stage) is drawn in Magic (`layout/core.tcl`, 12.0 um by 20.2 um) and passes the kit's KLayout DRC and an LVS match in its own configuration, `signoff/core.toml`. Every bench that instantiates the core simulates its extraction (capacitance only). The pixel, the column load and the bench parts are schematics with estimated wire loads. The noise estimate stays on the schematic with the core's estimated wire loads, because it reaches inside the comparator loop.
 
-Both columns come from `signoff sim signoff/boncolumn.toml BENCH --corner CORNER --samples 0` runs of the named bench at each corner on 2026-12-22 (`--samples 30` for dark), and the auto-zero settling from `signoff run signoff/core.toml` the same day. The whole `signoff run` of `.ci/run` on a clean clone repeats them. Corners are those of the specification: tt (3.3 V, 27 C), ss_hot (3.135 V, 125 C), ss_cold (3.135 V, -40 C) and ff_hot (3.465 V, 125 C).
+Both columns come from `signoff sim signoff/boncolumn.toml BENCH --corner CORNER --samples 0` runs of the named bench at each corner on 2026-12-22 (`--samples 30` for dark), the auto-zero settling from `signoff run signoff/core.toml`, and the power from the whole `signoff run` of `.ci/run` on a clean clone, all the same day. Corners are those of the specification: tt (3.3 V, 27 C), ss_hot (3.135 V, 125 C), ss_cold (3.135 V, -40 C) and ff_hot (3.465 V, 125 C).
 
 | Row | Limit | tt | Worst corner | Core | Bench |
 |---|---|---|---|---|---|
@@ -28,10 +28,10 @@ Both columns come from `signoff sim signoff/boncolumn.toml BENCH --corner CORNER
 | Auto-zero settling to 0.25 LSB | at most 1.0 us | 0.569 | 0.629 (ss_hot) | extracted | autozero |
 | Auto-zero loop phase margin | at least 60 deg | 86.4 | 85.9 (ff_hot) | extracted | stability |
 | Temporal noise at 125 C, estimate | at most 0.8 LSB | 0.55 | 0.56 (ff_hot) | schematic | noise |
-| Column power, full-scale line | at most 30 uW | 22.97 | tt only | extracted | power |
+| Column power, full-scale line | at most 30 uW | 23.85 | tt only | extracted | power |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | no corners | | logic |
 
-The power bench runs one full-scale line (code 842) with the logic as its synthesised gate netlist on the kit's cell transistors. Of the 22.97 uW, the pixel follower and column load take 7.46 uW, the preamplifier 4.97 uW, the gain stage 1.04 uW, the clock-gated logic 7.64 uW, and the clock and global count pins that the column loads 1.87 uW. That line was run with gear integration at trtol 3, before the deck moved to trapezoidal integration (see the design notes).
+The power bench runs one full-scale line with the logic as its synthesised gate netlist on the kit's cell transistors. The 23.85 uW comes from the `signoff run` of `.ci/run` on a clean clone on 2026-12-22, with the deck's trapezoidal integration. The same line under gear integration at trtol 3 (`signoff sim`, tt, the same day) gave 22.97 uW: the pixel follower and column load 7.46 uW, the preamplifier 4.97 uW, the gain stage 1.04 uW, the clock-gated logic 7.64 uW, and the clock and global count pins that the column loads 1.87 uW, with a full-scale code of 842. The two methods differ by 0.9 uW, which the design notes record.
 
 The noise figure is an estimate: `.noise` of the follower, column load and comparator chain at the operating point of a conversion, shaped by the CDS filter over the dark line's 1.85 us between the two decisions, plus kTC of C_H (148 uV at 125 C). ngspice devices are silent in a transient run, so no transient noise was simulated. A full-scale line, whose decisions lie 11.45 us apart, reads 0.78 to 0.87 LSB, which the bench prints beside the read noise.
 
