@@ -11,9 +11,10 @@ LOGIC_BUILD := build/logic
 COSIM_BUILD := build/cosim
 IVERILOG := iverilog -g2012 -Wall
 
-.PHONY: all logic logic-bench cosim cosim-smoke stimulus convert signoff test crossings layout
+.PHONY: all logic logic-bench cosim cosim-smoke stimulus convert signoff test crossings layout \
+	flow flow-bench model-record
 
-all: logic cosim stimulus layout
+all: logic flow cosim stimulus layout
 
 # synthesis to the kit cells and the transistor-level netlist
 logic: $(LOGIC_BUILD)/column_logic.v $(LOGIC_BUILD)/column_logic.sp
@@ -28,8 +29,51 @@ $(LOGIC_BUILD)/column_logic.sp: $(LOGIC_BUILD)/column_logic.json scripts/logic_s
 	$(PYTHON) scripts/logic_spice.py $(LOGIC_BUILD)/column_logic.json $(CELL_SPICE) \
 		--top column_logic --subckt column_logic_gates -o $@
 
-# self-checking bench and reset test in Icarus, on the RTL and on the gates
-logic-bench: $(LOGIC_BUILD)/column_logic.v
+# placed, clock tree built and routed on the kit's stock OpenROAD flow
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_BUILD := build/flow
+FLOW_RESULTS := $(FLOW_BUILD)/results/ihp-sg13g2/column_logic/base
+FLOW_FINAL := $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.v
+FLOW_SOURCES := flow/config.mk flow/constraint.sdc flow/plain_names.tcl flow/make_tracks.tcl \
+	flow/fastroute.tcl flow/post_cts.tcl flow/fill.tcl
+
+# The stock make tracks none of the hooks, so every run starts afresh.
+$(FLOW_FINAL) &: $(LOGIC_BUILD)/column_logic.v $(FLOW_SOURCES)
+	@rm -rf $(FLOW_BUILD)/results $(FLOW_BUILD)/logs $(FLOW_BUILD)/reports $(FLOW_BUILD)/objects
+	@mkdir -p $(FLOW_BUILD)
+	@$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) \
+		WORK_HOME=$(abspath $(FLOW_BUILD)) FLOW_VARIANT=base finish > $(FLOW_BUILD)/flow.log 2>&1 \
+		|| { tail -30 $(FLOW_BUILD)/flow.log; exit 1; }
+	@test -s $(FLOW_RESULTS)/6_final.odb && test -s $(FLOW_RESULTS)/6_final.v
+
+# slack at the slow and fast corners with parasitics extracted afresh, an SDF for
+# each, and the routing and antenna violations
+FLOW_STA_BUILD := $(FLOW_BUILD)/sta
+FLOW_SDF := $(FLOW_STA_BUILD)/column_logic_slow.sdf $(FLOW_STA_BUILD)/column_logic_fast.sdf
+FLOW_SAMPLE_DELAY := $(FLOW_STA_BUILD)/sample_delay_slow.txt $(FLOW_STA_BUILD)/sample_delay_fast.txt
+flow_sta = mkdir -p $(1) && FLOW_RESULTS=$(FLOW_RESULTS) FLOW_OUT=$(1) \
+	FLOW_SDC=flow/constraint.sdc RCX_RULES=$(FLOW_HOME)/platforms/ihp-sg13g2/rcx_patterns.rules \
+	SLOW_LIB=$(STDCELL)/lib/sg13g2_stdcell_slow_1p08V_125C.lib \
+	FAST_LIB=$(STDCELL)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib \
+	openroad -no_splash -no_init -exit flow/sta.tcl > $(1)/sta.log 2>&1 \
+	|| { tail -20 $(1)/sta.log >&2; rm -f $(1)/*.sdf $(1)/sample_delay_*.txt; exit 1; }
+
+$(FLOW_SDF) $(FLOW_SAMPLE_DELAY) &: $(FLOW_FINAL) flow/sta.tcl flow/constraint.sdc
+	@$(call flow_sta,$(FLOW_STA_BUILD))
+
+flow: $(FLOW_FINAL) $(FLOW_SDF) $(FLOW_SAMPLE_DELAY)
+
+# The flow bench times the design into a folder of its own, so that it never
+# rewrites the delays that the logic bench may be reading at the same time.
+FLOW_BENCH_OUT ?= $(FLOW_BUILD)/sta_bench
+
+flow-bench: $(FLOW_FINAL)
+	@$(call flow_sta,$(FLOW_BENCH_OUT))
+	@grep -E '^[a-z_]+ = ' $(FLOW_BENCH_OUT)/sta.log
+
+# self-checking bench and reset test in Icarus, on the RTL and on the gates, and the
+# bench on the routed netlist with the late delays at slow and the early ones at fast
+logic-bench: $(LOGIC_BUILD)/column_logic.v $(FLOW_FINAL) $(FLOW_SDF) $(FLOW_SAMPLE_DELAY)
 	@$(IVERILOG) -o $(LOGIC_BUILD)/column_logic_tb.vvp $(LOGIC_RTL) $(GLOBAL_COUNTER) \
 		rtl/tb/column_logic_tb.sv > $(LOGIC_BUILD)/column_logic_tb.log 2>&1
 	@vvp -n $(LOGIC_BUILD)/column_logic_tb.vvp >> $(LOGIC_BUILD)/column_logic_tb.log 2>&1
@@ -42,8 +86,21 @@ logic-bench: $(LOGIC_BUILD)/column_logic.v
 	@$(IVERILOG) -o $(LOGIC_BUILD)/gates_reset_tb.vvp $(CELL_VERILOG) $(LOGIC_BUILD)/column_logic.v \
 		$(GLOBAL_COUNTER) rtl/tb/reset_tb.sv > $(LOGIC_BUILD)/gates_reset_tb.log 2>&1
 	@vvp -n $(LOGIC_BUILD)/gates_reset_tb.vvp >> $(LOGIC_BUILD)/gates_reset_tb.log 2>&1
-	@$(call add_figure,failures,$(LOGIC_BUILD)/column_logic_tb.log $(LOGIC_BUILD)/gates_tb.log)
+	@$(call routed_run,slow,max)
+	@$(call routed_run,fast,min)
+	@$(call add_figure,failures,$(LOGIC_BUILD)/column_logic_tb.log $(LOGIC_BUILD)/gates_tb.log \
+		$(LOGIC_BUILD)/routed_slow_tb.log $(LOGIC_BUILD)/routed_fast_tb.log)
 	@$(call add_figure,unknown_outputs,$(LOGIC_BUILD)/reset_tb.log $(LOGIC_BUILD)/gates_reset_tb.log)
+
+# Icarus applies the SDF's path and wire delays but none of its timing checks, so
+# the warnings about those are the only ones let through.
+routed_run = $(IVERILOG) -gspecify -ginterconnect -T$(2) -o $(LOGIC_BUILD)/routed_$(1)_tb.vvp \
+	$(CELL_VERILOG) $(FLOW_RESULTS)/6_final.v $(GLOBAL_COUNTER) rtl/tb/column_logic_tb.sv \
+	> $(LOGIC_BUILD)/routed_$(1)_tb.log 2>&1 && \
+	vvp -n $(LOGIC_BUILD)/routed_$(1)_tb.vvp +sdf=$(FLOW_STA_BUILD)/column_logic_$(1).sdf \
+	+sample_delay=$$(cat $(FLOW_STA_BUILD)/sample_delay_$(1).txt) >> $(LOGIC_BUILD)/routed_$(1)_tb.log 2>&1 && \
+	! grep -E '^(SDF ERROR|SDF WARNING|ERROR)' $(LOGIC_BUILD)/routed_$(1)_tb.log \
+	| grep -v 'TIMINGCHECK not supported'
 
 # sum of one figure over logs that must each print it once
 add_figure = awk -v name=$(1) '$$0 ~ "^" name " = [0-9]+$$" {sum += $$3; seen++} \
@@ -100,9 +157,14 @@ signoff: all
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the model against the transistors at more column steps, every corner, outside CI
+model-record: all
+	@$(PYTHON) scripts/model_record.py > build/model_record.log 2>&1; status=$$?; \
+		cat build/model_record.log; exit $$status
+
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
-CROSSING_BENCHES := readout fd_droop autozero stability conversion full_scale
+CROSSING_BENCHES := readout fd_droop autozero stability conversion full_scale model
 
 # the deck can't know its process, so the full-scale charge overshoots the range at
 # fast devices with the low supply and at slow devices with fast passives

@@ -48,6 +48,7 @@ xload q qn 0 cmp vddd vddd 0 sg13g2_dfrbp_1
 .control
 save v(xcore.top) v(ramp) v(col) v(s2) v(cmp) i(vcore_a) i(vcore_d)
 tran 1n 9.6u 0 2n
+wrdata autozero_settling.txt v(xcore.top) v(ramp) v(s2)
 
 let s2_half = vecmax(v(s2)) / 2
 meas tran t_close when v(s2)=$&s2_half rise=1

@@ -40,6 +40,33 @@ Coupling and injection after drawing
    give a net gain of 0.971. The reset crossing on cmp comes 45.4 clocks after
    the ramp starts to fall (``conversion``, tt), so d stays at 15 clocks.
 
+Crossing delay against the common mode
+   The first runs of the ``model`` bench found the comparator's crossing
+   delay at the line's slope following the held level. With the input pair's
+   bulk on its common source it fell from 167 ns at 0.80 V to 110 ns at
+   0.39 V and rose again to 140 ns at 0.26 V (tt), and at 125 C the
+   comparator made no decision at all near 0.26 V. The tail sits one V_SG
+   above the lower input while the preamplifier output stays near 0.8 V, so
+   the input devices lost drain voltage, and with it gain and output time
+   constant, as the inputs fell. The pair's bulk is now on vdda, in the schematic and in the drawing
+   (the pair's well joins the tail's). The body effect lifts V_SG by about
+   0.4 V, and the delay now falls in a straight line from 174 to 149 ns over
+   the whole range at tt, within 0.3 ns of the line, and the model's INL is
+   0.13 LSB (``model``, tt). The planted fault ``pair_bulk_on_source`` puts
+   the bulk back on the common source, and the model then reads an INL of
+   1.3 LSB at tt and 9 to 14 LSB at 125 C (``model`` on a patched copy).
+
+Ramp settings after the bulk change
+   The ``autozero`` bench takes the coupling into the held node from a step
+   that the column makes while the ramp sits at v_az, so the input pair
+   passes through balance during the step. After the bulk change it gave a
+   coupling of 0.948 and a share of 0.987, and with those settings a 100 mV
+   step read 1.2% high (``conversion``, tt). The settings now come from the
+   ``model`` bench's core runs at tt on the extraction, which move the column
+   with the ramp above the held node as a line does: a coupling of 0.959 and
+   a share of 0.987, so G = 0.972. The reset crossing sits at 30.2 clocks of
+   its window, so d stays at 15.
+
 Pixel
 -----
 
@@ -171,6 +198,21 @@ Power bench start
    low. With the held state set as in the other line benches, the operating
    point converges with the gate netlist, and the run starts from it.
 
+Model bench integration
+   Under gear integration some of the model bench's overdrive steps stopped
+   with a time step too small at the decision (tt), and under trapezoidal
+   integration one level's crossing stopped the same way at ff_hot. The core
+   runs now use trapezoidal integration with 1e13 ohm from every node to
+   ground, which runs every pass at every corner. That shunt draws 0.08 pA
+   from the held node, 0.01 LSB over a line. Gear and trapezoidal integration
+   gave the same delays to within 0.2 ns where both ran.
+
+Sampling switch opening in the model's core runs
+   The lowest level's crossing comes about 14.5 us into a pass. With the line's
+   own S1 timing, S1 opened at 14.6 us and its channel charge moved the bottom
+   plate by 85 mV, which carried the held node away from the ramp and left no
+   decision. The core runs hold S1 closed for the whole pass.
+
 Column logic
 ------------
 
@@ -188,6 +230,33 @@ Unknown clock
    In Verilog, 0 to X and X to 1 are both rising edges. The bridges into the
    logic therefore have no band between their thresholds.
 
+Synchroniser sampling behind the clk port
+   After clock tree synthesis the synchroniser's first stage is clocked
+   0.55 ns (fast) to 1.44 ns (slow) after the clk port's rising edge, since
+   the tree balances it against the code latch's three clock gates. A
+   comparator crossing that arrives less than this after a port edge is taken
+   by that edge, where the testbench's zero-delay reference expects the next
+   one, and 12 lines failed on the first routed run at slow. The code is the
+   difference of the two crossings and does not change. Each routed run of the
+   testbench now moves every crossing by the sampling delay that OpenSTA gives
+   for its corner.
+
+Line-start check against routed delays
+   The testbench checked that valid had cleared 1 ns after edge 0 of the
+   reset window. The routed clock-to-valid delay is 0.8 to 1.9 ns, so every
+   line failed. The check now runs 4 ns after the edge, with the same result
+   on the RTL.
+
+Code latch timing
+   The code latch is timed as a latch, with no exception. OpenSTA checks its
+   setup against the falling edge after the count's launching edge, borrowing
+   from the rising edge that opens it (1.81 of 4.76 ns at slow), and its hold
+   against the falling edge a cycle earlier (4.98 ns). A ``-setup 0``
+   multicycle on the count inputs moved the check a cycle early and failed by
+   7.6 ns, and was removed. OpenSTA reports a borrowing latch input at zero
+   slack, so the flow's worst setup slack reads 0.000 ns. The next worst
+   setup paths have 3.86 ns.
+
 Crossings of the specification's ranges
 ---------------------------------------
 
@@ -197,7 +266,8 @@ the specification's ranges, on the drawn core's extraction: slow and cold
 and 1.08 V), and passives against transistors (ss devices with bcs
 resistors and capacitors at 125 C and 3.135 V, ff devices with wcs at -40 C
 and 3.465 V). The corners are in ``signoff/crossings/crossings.toml`` and
-the runs are made by ``make crossings``, on 2026-12-22. Every row met.
+the runs are made by ``make crossings``. The table is from the run of
+2026-12-23, after the input pair's bulk moved to vdda. Every row met.
 
 .. list-table::
    :header-rows: 1
@@ -214,38 +284,43 @@ the runs are made by ``make crossings``, on 2026-12-22. Every row met.
      - 0.388
    * - FD droop, LSB (``fd_droop``)
      - 0.01
-     - 0.43
+     - 0.42
      - 0.33
      - 0.01
    * - Auto-zero settling, us (``autozero``)
-     - 0.568
+     - 0.566
+     - 0.569
      - 0.576
-     - 0.581
      - 0.562
    * - Phase margin, deg (``stability``)
-     - 86.3
-     - 85.8
-     - 86.3
-     - 86.1
+     - 87.0
+     - 86.2
+     - 86.8
+     - 86.8
    * - Dark code, unquantised (``conversion``)
-     - 2 (1.96)
-     - 2 (1.48)
-     - 1 (1.58)
-     - 2 (1.95)
+     - 3 (2.30)
+     - 2 (1.75)
+     - 2 (2.12)
+     - 2 (2.17)
    * - Step, mV, and its code error (``conversion``)
-     - 99.96, +0.54%
-     - 113.0, +0.03%
-     - 111.4, -0.32%
-     - 91.2, +0.31%
+     - 99.99, +0.51%
+     - 113.0, -0.42%
+     - 111.4, -0.33%
+     - 91.2, +0.30%
    * - Full-scale step, mV, and its code error (``full_scale``)
-     - 472.6, +0.19%
-     - 485.3, +0.56%
-     - 476.5, +0.00%
-     - 435.4, +0.25%
+     - 472.6, +0.08%
+     - 485.4, -0.50%
+     - 476.6, -0.65%
+     - 435.3, +0.15%
+   * - INL, LSB, and the model against the 100 mV step, LSB (``model``)
+     - 0.12, 1
+     - 0.18, 0
+     - 0.20, 0
+     - 0.10, 0
 
 At ff_hot_low and ss_bcs the full-scale bench's charge, which follows only
-the temperature and supply, gave more than the range and no signal
-crossing. Those two were run again with 7300 electrons in place of 7930
-(``--at full_electrons=7300``), which the target does as well. The step of
-the conversion bench is outside its 100 mV +-10% at ff_hot_low and ss_bcs
-for the same reason, and its code error is still within 0.6%.
+the temperature and supply, gave 527 and 516 mV, past the range, and read
+-3.1% and -1.0%. Those two were run again with 7300 electrons in place of
+7930 (``--at full_electrons=7300``), which the table gives. The step of the
+conversion bench is outside its 100 mV +-10% at ff_hot_low and ss_bcs for
+the same reason, and its code error is still within 0.5%.

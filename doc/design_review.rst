@@ -113,8 +113,13 @@ gave four cases. Each is listed with the run that now covers it.
        in the same run, the inputs' common mode at the signal crossing and
        the delay shift against the reset crossing. The model takes delay
        against common mode as well as overdrive.
-     - Goal ``review_full_scale`` (within 2%) at every corner. The model half
-       is listed in ``signoff/pending`` until the model is built.
+     - Goal ``review_full_scale`` (within 2%) at every corner. The ``model``
+       bench takes the crossing delay at six common modes from V_AZ down to
+       V_AZ - 0.54 V and the delay against overdrive at each, and rows ``inl``
+       and ``model_agreement`` judge it at every corner. Its first runs found
+       the delay bending with the common mode, which moved the input pair's
+       bulk to vdda. The planted fault ``pair_bulk_on_source`` must fail
+       ``inl``.
    * - A2
      - The comparator and synchroniser delay (d = 15 clocks) used up the
        early side of the reset window, and a comparator that had tripped
@@ -146,8 +151,10 @@ gave four cases. Each is listed with the run that now covers it.
        carry edge and closes on the falling edge. The global count arrives
        0.5 to 3.0 ns after the column's rising clock edge.
      - ``logic_bench`` runs every fixed line with the count arriving at
-       0.5 ns and at 3.0 ns. The flow's constraints on the count inputs are
-       listed in ``signoff/pending`` until the flow is built.
+       0.5 ns and at 3.0 ns, on the RTL, on the gates and on the routed
+       netlist with its delays at the slow and fast corners. The flow times
+       the count inputs against the latch (rows ``flow_setup_slack`` and
+       ``flow_hold_slack``).
 
 Second round
 ------------

@@ -154,7 +154,9 @@ foreach role {dummy ramp held held ramp dummy} {
     }
     incr finger
 }
+# the pair's well joins the tail's, so both sit on vdda
 rect nwell 2.13 14.88 10.97 17.12
+rect nwell 2.13 12.5 10.01 15.5
 tap hvnsd hvnsc 2.75 15.55 3.05 16.45
 tap hvnsd hvnsc 10.05 15.55 10.35 16.45
 
@@ -174,7 +176,7 @@ rect metal4 2.3 15.59 9.69 15.89
 rect metal3 2.3 8.95 2.6 15.89
 
 # common source
-foreach x {2.9 5.62 7.58 10.2} {
+foreach x {5.62 7.58} {
     cut 1 $x 16.26
 }
 rect metal2 1.66 16.11 10.35 16.41

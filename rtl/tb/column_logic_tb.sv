@@ -17,6 +17,7 @@ module column_logic_tb;
   localparam int  GlobalStart = 61;
   localparam int  Pedestal = 2;
   localparam int  NoCode = -9999;
+  localparam real MinValidDelay = 0.1;
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -36,6 +37,10 @@ module column_logic_tb;
   int lines_run = 0;
   int seed = 7321;
 
+  string sdf_file = "";
+  real   sample_delay = 0.0;
+  real   valid_delay = 1.0e9;
+
   column_logic dut (
     .clk          (clk),
     .rst_n        (rst_n),
@@ -48,6 +53,14 @@ module column_logic_tb;
     .overrange    (overrange),
     .reset_miss   (reset_miss)
   );
+
+  // routed netlist with the delays of one corner
+  // Its synchroniser samples cmp sample_delay after the clk port's edge, and
+  // every crossing moves by as much so that the reference model still holds.
+  initial begin
+    if ($value$plusargs("sdf=%s", sdf_file)) $sdf_annotate(sdf_file, dut);
+    void'($value$plusargs("sample_delay=%f", sample_delay));
+  end
 
   // count arriving at both ends of its delay range
   global_counter #(.Arrival(EarlyArrival)) early_counter (
@@ -158,7 +171,7 @@ module column_logic_tb;
         wait_until(t0 + 1450.0);
         cmp = 1'b0;
         if (has_reset) begin
-          wait_until(t0 + ResetOpen + reset_crossing);
+          wait_until(t0 + ResetOpen + reset_crossing + sample_delay);
           cmp = 1'b1;
           if (chatter) begin
             #25.0 cmp = 1'b0;
@@ -168,7 +181,7 @@ module column_logic_tb;
         wait_until(t0 + RampRestore);
         cmp = 1'b0;
         if (has_signal) begin
-          wait_until(t0 + SignalOpen + signal_crossing);
+          wait_until(t0 + SignalOpen + signal_crossing + sample_delay);
           cmp = 1'b1;
           if (chatter) begin
             #25.0 cmp = 1'b0;
@@ -182,7 +195,7 @@ module column_logic_tb;
       begin : monitor
         wait_until(t0 + ResetOpen - 1.0);
         code_before = code;
-        wait_until(t0 + ResetOpen + 6.0);
+        wait_until(t0 + ResetOpen + 9.0);
         if (valid !== 1'b0) fail(name, "valid not cleared at the line start");
         wait_until(t0 + SignalOpen - 1.0);
         if (valid !== 1'b0) fail(name, "valid set before the signal window");
@@ -206,6 +219,8 @@ module column_logic_tb;
         else if (valid_time < latch_time || valid_time >= latch_time + 5.0)
           fail(name, $sformatf("valid at %0.1f ns, expected edge %0d at %0.1f ns",
                                valid_time, latch_edge, latch_time));
+        else if (valid_time - latch_time < valid_delay)
+          valid_delay = valid_time - latch_time;
         #6.0 code_latched = code;
 
         wait_until(t0 + LinePeriod - 400.0);
@@ -303,6 +318,15 @@ module column_logic_tb;
     if (lines_run != planned) begin
       failures++;
       $display("FAIL ran %0d lines of %0d", lines_run, planned);
+    end
+
+    // A run that asked for delays and shows none has lost its annotation.
+    if (sdf_file != "") begin
+      $display("shortest clock to valid %0.3f ns, delays from %0s", valid_delay, sdf_file);
+      if (valid_delay < MinValidDelay) begin
+        failures++;
+        $display("FAIL no delay annotated from %0s", sdf_file);
+      end
     end
     $display("failures = %0d", failures);
     $finish;

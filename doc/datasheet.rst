@@ -1,0 +1,469 @@
+boncolumn datasheet
+===================
+
+boncolumn is one column of the readout of an automotive camera sensor on IHP
+SG13G2. A 4T pixel drives the column line, and the column converts the
+difference between the pixel's reset and signal levels to a 10-bit code by
+dual correlated double sampling. The analog CDS auto-zeroes the comparator on
+the pixel's reset level across a 250 fF MIM holding capacitor C_H. The
+digital CDS is a 6-bit hold-and-go counter that counts from the start of the
+reset ramp, holds at the reset crossing, resumes at the signal crossing and,
+on overflow, latches the shared 10-bit global count once. The column counter
+runs for 64 clocks a line in all, and the column draws about 24 uW.
+
+The method follows "A Low Power Dual CDS for a Column-Parallel CMOS Image
+Sensor" (Cho, Kim and Song), Section III.1.
+
+Block diagram
+-------------
+
+::
+
+   vdda  vrd                       column line (2.9 mm)                core (drawn)
+     |    |                                |
+   rst_n -| reset (PMOS)       column_load |   S1      C_H 250 fF       S2 (auto-zero)
+   tx ----| transfer   fd -- follower -- select --o/o------||-----+------o/o------+
+   sel ---| select                         |        bottom        top             |
+   pd (photodiode)                        ...                    -| preamp |-------+-- gain stage -- cmp
+                                ramp ---------------------------- +|  out   |
+                                                                                        |
+   clk, rst_n, reset_window, signal_window, global_count[9:0] -------------------> column_logic
+                                                                                        |
+                                                              code[9:0], valid, overrange, reset_miss
+
+The pixel uses sg13_hv devices and a PMOS hard reset to the reset-drain
+reference vrd = vdda - 0.6 V. The column load is a long-channel sg13_hv NMOS
+sink mirrored from the bias line vbload. The core holds C_H (cap_cmim), the
+NMOS sampling switch S1, the auto-zero switch S2 with its dummy, a PMOS
+differential preamplifier with an NMOS mirror load and a common-source gain
+stage that level-shifts to vddd. The column logic is SystemVerilog,
+synthesised to the kit's standard cells.
+
+Pins
+----
+
+The channel is the column load, the core and the column logic. The pixel,
+the column line, the ramp, the bias references, the clock, the windows and
+the global counter are shared parts of the array and come from outside.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Pin
+     - Direction
+     - Function
+   * - col
+     - analog
+     - Column line, from the selected pixel's follower (0.75 V to 1.85 V)
+   * - ramp
+     - analog
+     - Shared ramp, idle at V_AZ = 0.8 V, stepping to V_TOP = V_AZ + 31 LSB and
+       falling by G x 0.5 mV a clock
+   * - s1, s2
+     - input
+     - Sampling and auto-zero switch controls, vss to vdda
+   * - vbload, vbtail, vbgain
+     - bias
+     - Gate bias lines of the column load (2.5 uA), the preamplifier tail
+       (1.5 uA) and the gain stage (1.0 uA), from 1:1 masters
+   * - clk
+     - input
+     - 100 MHz clock, vss to vddd
+   * - rst_n
+     - input
+     - Asynchronous reset of the column logic, active low
+   * - reset_window, signal_window
+     - input
+     - Count windows, 64 and 1100 clocks, switching with the falling clock edge
+   * - global_count[9:0]
+     - input
+     - Shared count, changing 0.5 ns to 3.0 ns after the rising clock edge
+   * - code[9:0]
+     - output
+     - Latched code, held until the next line's reset window
+   * - valid
+     - output
+     - The code was latched in this line
+   * - overrange
+     - output
+     - No signal crossing in the signal window. The code reads 1023
+   * - reset_miss
+     - output
+     - No reset crossing in the reset window, or a comparator already tripped
+       at its edge 0
+   * - vdda, vddd, vss
+     - supply
+     - 3.135 V to 3.465 V analog, 1.08 V to 1.32 V digital, ground
+
+Line timing
+-----------
+
+A line is 1736 clocks of 10 ns. The ramp settings G and d are taken once at
+the typical corner from the extracted core: G = 0.972 (a coupling of 0.959
+into the held node over a ramp share of 0.987) and d = 15 clocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Event
+     - From (us)
+     - To (us)
+   * - Row selected (sel high)
+     - 0.00
+     - 14.70
+   * - Pixel reset (rst_n low)
+     - 0.05
+     - 0.35
+   * - S1 closed
+     - 0.05
+     - 14.60
+   * - Auto-zero (S2 closed), ramp at V_AZ
+     - 0.40
+     - 1.40
+   * - Ramp steps to V_TOP
+     - 1.45
+     -
+   * - Reset ramp falls for 64 clocks
+     - 1.50
+     - 2.14
+   * - reset_window, opening d clocks after the ramp starts to fall
+     - 1.65
+     - 2.29
+   * - Transfer pulse (tx high), ramp back at V_TOP
+     - 2.30
+     - 2.80
+   * - Signal ramp falls for 1100 clocks
+     - 3.35
+     - 14.35
+   * - signal_window
+     - 3.50
+     - 14.50
+   * - Global count runs 0 to 1023 and holds
+     - 4.11
+     - 14.34
+
+The counter holds at the first clock edge of the reset window that sees the
+synchronised crossing, N_rst, resumes at the signal crossing and carries
+64 - N_rst clocks later. The carry opens the code latch for the high clock
+phase, and the latch closes on the falling edge. The code is the signal
+crossing less the reset crossing plus a pedestal P of 2 LSB, so a dark pixel
+reads 2. A code below zero reads 0, and a line with no signal crossing reads
+1023 with overrange set.
+
+Electrical characteristics
+--------------------------
+
+The analog figures come from ``signoff sim signoff/boncolumn.toml BENCH
+--corner CORNER --samples 0`` of the named bench on 2026-12-23, on the
+extraction of the drawn core unless the source column says otherwise, and the
+model's from the ``model`` bench in the same way. The corners are tt (3.3 V,
+1.2 V, 27 C), ss_hot (3.135 V, 1.08 V, 125 C), ss_cold (3.135 V, 1.08 V,
+-40 C) and ff_hot (3.465 V, 1.32 V, 125 C), with the kit's worst-case
+passives at the slow corners and best-case at the fast one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 10 10 10 10 18
+
+   * - Figure (limit)
+     - Source
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+     - Bench
+   * - Dark code (at most 3 LSB)
+     - extracted core
+     - 3
+     - 2
+     - 3
+     - 2
+     - ``conversion``
+   * - Dark code before quantisation, black level (goal at least 1.0 LSB)
+     - extracted core
+     - 2.33
+     - 1.95
+     - 2.30
+     - 1.84
+     - ``conversion``
+   * - 100 mV step: code error against the measured step (within 2%)
+     - extracted core
+     - +0.20%
+     - +0.36%
+     - +0.51%
+     - +0.01%
+     - ``conversion``
+   * - 480 mV step: code error (goal within 2%)
+     - extracted core
+     - -0.12%
+     - +0.05%
+     - +0.08%
+     - -0.43%
+     - ``full_scale``
+   * - INL over all 1024 codes, column-referred (at most 1 LSB)
+     - model
+     - 0.13
+     - 0.17
+     - 0.12
+     - 0.16
+     - ``model``
+   * - Model against transistors, 100 mV step code (at most 4 LSB)
+     - model, extracted core
+     - 0
+     - 1
+     - 1
+     - 0
+     - ``model``
+   * - Model against transistors, 480 mV step code (goal at most 4 LSB)
+     - model, extracted core
+     - 0
+     - 0
+     - 1
+     - 0
+     - ``model``
+   * - Auto-zero settling to 0.25 LSB (at most 1 us)
+     - extracted core
+     - 0.565
+     - 0.620
+     - 0.566
+     - 0.569
+     - ``autozero``
+   * - Auto-zero loop phase margin (at least 60 deg)
+     - extracted core
+     - 87.0
+     - 89.0
+     - 87.0
+     - 86.4
+     - ``stability``
+   * - Auto-zero loop gain, dB
+     - extracted core
+     - 40.2
+     - 40.2
+     - 40.6
+     - 39.6
+     - ``stability``
+   * - Temporal noise at 125 C, estimate (at most 0.8 LSB)
+     - schematic
+     - 0.56
+     - 0.54
+     - 0.54
+     - 0.58
+     - ``noise``
+   * - Reset crossing in its 64-clock window, clocks
+     - extracted core
+     - 30.2
+     - 31.1
+     - 28.2
+     - 33.1
+     - ``conversion``
+   * - FD droop between the crossings (goal at most 0.5 LSB)
+     - extracted core
+     - 0.02
+     - 0.31
+     - 0.02
+     - 0.41
+     - ``conversion``
+   * - FD peak below vdda during the transfer (at least 0.3 V)
+     - extracted core
+     - 0.39
+     - 0.41
+     - 0.41
+     - 0.37
+     - ``conversion``
+   * - Column power, full-scale line (at most 30 uW)
+     - extracted core
+     - POWER_TOTAL
+     -
+     -
+     -
+     - ``power``
+
+The dark code's sigma over 30 fixed-seed mismatch samples DARK_SIGMA_TEXT
+
+Transfer curve and linearity
+----------------------------
+
+.. image:: model_transfer.png
+
+The model (``model/channel.py``) converts a column step the way the channel
+does. The step moves the held node through C_H, by the coupling taken from a
+column sweep of the core. The ramp falls from V_TOP until it meets the held
+node, and the fall at each held level, which carries the ramp's feedthrough
+into the held node through the input pair, is taken from runs of the core at
+six levels from V_AZ down to V_AZ - 0.54 V. The comparator decides after its
+crossing delay at the line's slope, taken at the same levels. The
+synchroniser samples the decision on the next clock edge of its window, the
+hold-and-go counter and the global count give the code with the pedestal, and
+the code clips at 0 and 1023. The ``model`` bench runs those block runs on
+the extracted core at each corner, and it fits a one-pole comparator to
+delays after steps of 1 to 64 mV of overdrive at each level, which it prints
+against the ramp runs as a check.
+
+The INL is taken from the column step at which each code from 1 to 1023 is
+first reached, against the straight line through codes 1 and 1023. The plot
+was made by ``python3 scripts/plot_model.py`` from the four runs of the table
+above.
+
+The same bench converts a 100 mV and a 480 mV column step on transistors,
+with the logic acting, and compares the codes with the model's for the steps
+measured at the crossings. The crossing delay falls linearly by 25 to 33 ns
+from the reset level to the bottom of the range, which shows as a gain error
+of about 0.3% and is removed by the end points.
+
+A longer record, ``make model-record`` on 2026-12-23, converts ten column
+steps from 20 mV to 505 mV on transistors at each corner and compares each
+code with the model's for the step measured in the same run. Every code
+agrees within 1 LSB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Model code less transistor code, LSB
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - 20, 50 and 100 mV
+     - 0, 0, 0
+     - -1, -1, -1
+     - -1, -1, -1
+     - 0, 0, 0
+   * - 150, 200 and 250 mV
+     - +1, 0, 0
+     - -1, -1, -1
+     - -1, -1, -1
+     - 0, 0, 0
+   * - 350, 450, 480 and 505 mV
+     - 0, 0, 0, 0
+     - -1, 0, 0, 0
+     - -1, -1, -1, -1
+     - 0, 0, 0, 0
+   * - Transistor code of the 505 mV step
+     - 1010
+     - 1011
+     - 1013
+     - 1007
+
+Auto-zero
+---------
+
+.. image:: autozero_settling.png
+
+S2 closes the preamplifier around C_H for 1 us. From the state that a
+full-scale line leaves, the held node settles to 0.25 LSB in 0.57 to
+0.62 us. The loop's phase margin is taken from the closed auto-zero loop at
+the core's ports, A = H/(1 - H). The plot was made by ``python3
+scripts/plot_autozero.py`` from ``signoff sim signoff/boncolumn.toml autozero
+--corner tt --samples 0``.
+
+Power
+-----
+
+.. image:: power_breakdown.png
+
+POWER_TEXT
+
+Noise
+-----
+
+The temporal noise is an estimate. ngspice devices are silent in a transient
+run and ngspice has no periodic noise analysis, so ``.noise`` of the
+follower, the column load and the comparator chain is taken at the operating
+point of a conversion, shaped by the CDS filter over the dark line's 1.85 us
+between the two decisions, and kTC of C_H (148 uV at 125 C) is added, which
+the digital CDS would in fact cancel. The read noise of a dark pixel is 0.54
+to 0.58 LSB at 125 C. A full-scale line, whose decisions lie 11.45 us apart,
+reads 0.83 LSB at tt, where the follower's 1/f noise is less suppressed. The
+stretch goal of 0.6 LSB is met by the read noise.
+
+Column logic timing
+-------------------
+
+The column logic runs through the kit's stock OpenROAD flow (``make flow``)
+with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners and a
+5% derate, and the figures come from ``make -s flow-bench`` on the routed
+design with its extracted parasitics. The global count arrives 0.5 ns to 3.0 ns after the clock, the
+windows switch with the falling edge, and cmp and rst_n are asynchronous. The
+code latch is timed as a latch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (limit)
+     - slow
+     - fast
+     - worst
+   * - Setup slack, ns (at least 0)
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Hold slack, ns (at least 0)
+     - 0.283
+     - 0.120
+     - 0.120
+   * - Routing and antenna violations (none)
+     -
+     -
+     - 0
+
+OpenSTA reports the code latch's inputs at zero setup slack because the latch
+borrows time from its opening edge. At slow it borrows 1.81 ns of the 4.76 ns
+it may, and the next worst setup path has 3.86 ns. The logic testbench passes
+on the RTL, on the gate netlist and on the routed netlist with its delays at
+slow and at fast, with the global count arriving at 0.5 ns and at 3.0 ns.
+
+Layout
+------
+
+.. image:: core_layout.png
+
+The core is drawn by ``layout/core.tcl`` in Magic from the kit's device
+generators and measures 12.0 um by 20.2 um, one column slice. C_H lies on the
+top metals with its top plate on the held node, and its Metal5 bottom plate
+shields the held node from the devices beneath. The input pair is
+interdigitated with a dummy at each end, in one n-well with the tail on
+vdda. The core passes the kit's KLayout DRC and an LVS match in netgen
+(``signoff run signoff/core.toml``). Its extraction carries 56.8 fF of
+wiring, 4.7 fF of it on the held node (the netlist of the ``model`` run at
+tt). The plot was made by ``$PYTHON_EXE
+scripts/plot_core_layout.py`` after ``make layout``.
+
+Reliability notes
+-----------------
+
+The top supply corner, 3.465 V, is 5% above the 3.3 V maximum V_GS of the
+kit's sg13_hv devices, and the row and switch controls swing to vdda. HV NMOS
+devices that can see more than 1.65 V have L of 0.6 um or more, and HV PMOS
+devices 0.5 um or more.
+
+A chip of 1280 columns carries 1280 holding capacitors, about 2.1e5 um^2 of
+MIM, which is above the total that the kit's layout rules recommend for one
+chip.
+
+Not met
+-------
+
+Every binding row of the specification is met at every corner in the runs
+above. The following are met without margin, or are not covered.
+
+- The dark code reads 3 LSB at tt and ss_cold, the specification's limit.
+  Its unquantised value is 2.30 to 2.33 LSB there, the pedestal of 2 plus
+  0.3 LSB of offset, and the rounding of the two crossings carries it to 3.
+- The flow's worst setup slack reads 0.000 ns because OpenSTA reports a
+  borrowing latch input at zero slack. The next worst setup path has
+  3.86 ns.
+- A full-scale line's temporal noise, 0.83 LSB at tt, is above 0.8 LSB. The
+  specification's row is taken as the read noise of a dark pixel.
+- The one-pole fit of the comparator to the step runs gives a ramp-crossing
+  delay 15 to 18 ns longer than the ramp runs' own. The conversion uses the
+  ramp runs, so the fit is a check only.
+- POWER_NOT_MET
+- The model starts from the column step between the two crossings, so the
+  pixel's FD droop (0.41 LSB at most between the crossings of a dark line,
+  ``conversion``) is part of its input and not of the model.
+- The dark-code sigma was run with 30 samples at ff_hot by hand and at every
+  corner in CI. No mismatch run of the model was made.

@@ -1,0 +1,153 @@
+"""Model bench: core runs at the corner, the channel model over all codes, and a transistor line to compare."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import channel  # noqa: E402
+
+BENCHES = ROOT / "benches"
+COSIM_IMAGE = ROOT / "build" / "cosim" / "column_logic_cosim.vvp"
+
+
+class LineError(ValueError):
+    pass
+
+
+def read_line(text):
+    """Code, flags and measured step of each column of the transistor line."""
+    columns = {}
+    for line in text.splitlines():
+        if not line.startswith("model_line column="):
+            continue
+        record = dict(word.split("=", 1) for word in line.split()[1:])
+        try:
+            columns[record["column"]] = {name: float(record[name]) for name in ("code", "flags", "step", "t_reset", "t_signal")}
+        except (KeyError, ValueError):
+            raise LineError(f"unreadable line record: {line.strip()}") from None
+    if "model_line done" not in text:
+        raise LineError("the transistor line did not finish")
+    if set(columns) != {"small", "large"}:
+        raise LineError(f"the transistor line gave the columns {sorted(columns)}, not small and large")
+    for name, column in columns.items():
+        if min(column["t_reset"], column["t_signal"]) <= 0:
+            raise LineError(f"the {name} column's comparator did not cross twice")
+    return columns
+
+
+def deck(folder, name, title, includes):
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join([title, *(f'.include "{include}"' for include in includes), ".end", ""]))
+    return path
+
+
+def simulate(path, folder):
+    log = path.with_suffix(".log")
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    # a measure that finds no crossing is expected, and the decks mark it -1. a pass
+    # that stops short is run once more, so each stop needs its own retry.
+    errors = re.findall(r"(?m)^(?:Error|ERROR)\b(?!: measure).*", text)
+    stops = len(re.findall(r"Timestep too small", text))
+    retries = len(re.findall(r"(?m)^model_run retry ", text))
+    short = re.findall(r"(?m)^model_run short .*", text)
+    if done.returncode != 0 or errors or short or stops > retries:
+        raise SystemExit(f"ngspice failed on {path.name}; see {log}")
+    return text
+
+
+def logic_pair(folder):
+    """The logic pair with the cosim image linked into the run's folder, since ngspice lowers the case of sim_args."""
+    link = folder / "column_logic_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(COSIM_IMAGE)
+    text = (BENCHES / "logic_pair.sp").read_text()
+    text, count = re.subn(r'sim_args=\["[^"]*"\]', 'sim_args=["./column_logic_cosim.vvp"]', text)
+    if count != 1:
+        raise SystemExit("benches/logic_pair.sp has no single sim_args to point at the cosim image")
+    path = folder / "logic_pair.sp"
+    path.write_text(text)
+    return path
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--small-step", type=float, default=0.1)
+    parser.add_argument("--large-step", type=float, default=0.48)
+    arguments = parser.parse_args()
+
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    if not COSIM_IMAGE.exists():
+        raise SystemExit(f"{COSIM_IMAGE} is missing; run make cosim")
+
+    core_runs = deck(folder, "core_runs", "model core runs", [header, netlist, BENCHES / "model" / "core_runs.sp"])
+    runs = channel.read_block_runs(simulate(core_runs, folder))
+    model = channel.Channel.from_block_runs(runs)
+
+    settings = folder / "line_settings.sp"
+    settings.write_text(f".param small_step={arguments.small_step} large_step={arguments.large_step}\n")
+    line = deck(folder, "line", "model transistor line",
+                [header, netlist, logic_pair(folder), BENCHES / "model" / "line.sp", settings])
+    columns = read_line(simulate(line, folder))
+
+    levels = channel.transitions(model)
+    inl, dnl, width = channel.linearity(levels)
+    small, large = columns["small"], columns["large"]
+    small_model, large_model = model.code(small["step"]), model.code(large["step"])
+
+    figures = {
+        "inl_lsb": max(abs(inl)),
+        "inl_signed_lsb": channel.worst(inl),
+        "dnl_lsb": max(abs(dnl)),
+        "model_lsb_uv": width * 1e6,
+        "step_mv": small["step"] * 1e3,
+        "step_code": small["code"],
+        "step_model_code": small_model,
+        "step_difference_lsb": abs(small_model - small["code"]),
+        "full_scale_mv": large["step"] * 1e3,
+        "full_scale_code": large["code"],
+        "full_scale_model_code": large_model,
+        "full_scale_difference_lsb": abs(large_model - large["code"]),
+        "line_flags_small": small["flags"],
+        "line_flags_large": large["flags"],
+        "hold_coupling": model.hold_coupling(),
+        "ramp_share": model.far_share(),
+        "net_gain": model.hold_coupling() / model.far_share(),
+        "delay_reset_ns": model.crossing_delay(model.v_top - float(model.ramp_fall(model.held_reset))) * 1e9,
+        "delay_span_ns": (max(model.delay) - min(model.delay)) * 1e9,
+        "step_levels_fitted": len(model.comparator.levels),
+        "retried_passes": len(runs["retry"]),
+        "comparator_fit_error_ns": comparator_check(model, runs) * 1e9,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+    table = folder / "transfer.csv"
+    with open(table, "w") as stream:
+        stream.write("code,transition_v,inl_lsb\n")
+        for code in range(1, channel.FULL_CODE + 1):
+            stream.write(f"{code},{levels[code]:.9g},{inl[code - 1]:.6g}\n")
+
+
+def comparator_check(model, runs):
+    """Largest gap between the one-pole fit's ramp delay and the ramp run's own, over the fitted levels."""
+    gaps = []
+    for level in runs["level"]:
+        if not model.comparator.levels.min() <= level["cm"] <= model.comparator.levels.max():
+            continue
+        slope = model.lsb_step / channel.CLOCK * model.local_share(level["top"])
+        parameters = {name: float(value) for name, value in model.comparator.at(level["cm"]).items()}
+        gaps.append(model.comparator.ramp_delay(slope, **parameters) - level["ramp_delay"])
+    return channel.worst(gaps)
+
+
+if __name__ == "__main__":
+    main()

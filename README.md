@@ -16,28 +16,26 @@ boncolumn is one column of the readout of an automotive camera sensor on IHP SG1
 
 ## Results
 
-The core (C_H, both switches, the preamplifier and the gain stage) is drawn in Magic (`layout/core.tcl`, 12.0 um by 20.2 um) and passes the kit's KLayout DRC and an LVS match in its own configuration, `signoff/core.toml`. Every bench that instantiates the core simulates its extraction (capacitance only). The pixel, the column load and the bench parts are schematics with estimated wire loads. The noise estimate stays on the schematic with the core's estimated wire loads, because it reaches inside the comparator loop.
+The core (C_H, both switches, the preamplifier and the gain stage) is drawn in Magic (`layout/core.tcl`, 12.0 um by 20.2 um) and passes the kit's KLayout DRC and an LVS match in its own configuration, `signoff/core.toml`. Every bench that instantiates the core simulates its extraction (capacitance only). The pixel, the column load and the bench parts are schematics with estimated wire loads. The Python model (`model/channel.py`) takes its parameters from runs of the extracted core that its own bench makes at each corner. The column logic goes through the kit's stock OpenROAD flow (`make flow`).
 
-Both columns come from `signoff sim signoff/boncolumn.toml BENCH --corner CORNER --samples 0` runs of the named bench at each corner on 2026-12-22 (`--samples 30` for dark), the auto-zero settling from `signoff run signoff/core.toml`, and the power from the whole `signoff run` of `.ci/run` on a clean clone, all the same day. Corners are those of the specification: tt (3.3 V, 27 C), ss_hot (3.135 V, 125 C), ss_cold (3.135 V, -40 C) and ff_hot (3.465 V, 125 C).
+`doc/datasheet.rst` is the reference manual, with every figure at each corner and the run that made it. The table gives the specification's rows at their worst corner, from `signoff sim signoff/boncolumn.toml BENCH --corner CORNER --samples 0` of the named bench at the four corners on 2026-12-23 (`--samples 30` for dark), and the power from POWER_RUN.
 
-| Row | Limit | tt | Worst corner | Core | Bench |
+| Row | Limit | tt | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
-| Dark code | at most 3 LSB | 2 | 2 | extracted | conversion |
-| 100 mV step code against the measured step | within 2% | +0.22% (code 205 for 101.3 mV) | +0.54% (ss_cold) | extracted | conversion |
-| Dark-code sigma, 30 samples | at most 0.7 LSB | 0.0034 | 0.0094 (ss_hot) | extracted | dark |
-| Auto-zero settling to 0.25 LSB | at most 1.0 us | 0.569 | 0.629 (ss_hot) | extracted | autozero |
-| Auto-zero loop phase margin | at least 60 deg | 86.4 | 85.9 (ff_hot) | extracted | stability |
-| Temporal noise at 125 C, estimate | at most 0.8 LSB | 0.55 | 0.56 (ff_hot) | schematic | noise |
-| Column power, full-scale line | at most 30 uW | 23.85 | tt only | extracted | power |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | no corners | | logic |
+| Dark code | at most 3 LSB | 3 | 3 (tt, ss_cold) | extracted core | conversion |
+| 100 mV step code against the measured step | within 2% | +0.20% | +0.51% (ss_cold) | extracted core | conversion |
+| Dark-code sigma, 30 samples | at most 0.7 LSB | DARK_TT | DARK_WORST | extracted core | dark |
+| Auto-zero settling to 0.25 LSB | at most 1.0 us | 0.565 | 0.620 (ss_hot) | extracted core | autozero |
+| Auto-zero loop phase margin | at least 60 deg | 87.0 | 86.4 (ff_hot) | extracted core | stability |
+| Temporal noise at 125 C, estimate | at most 0.8 LSB | 0.56 | 0.58 (ff_hot) | schematic | noise |
+| Column power, full-scale line | at most 30 uW | POWER_TT | tt only | extracted core | power |
+| INL over 1024 codes, column-referred | at most 1 LSB | INL_TT | INL_WORST | model | model |
+| Model against transistors, 100 mV step code | at most 4 LSB | STEP_TT | STEP_WORST | model, extracted core | model |
+| Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | FLOW_SLACK | no corners | routed logic | flow |
+| Routing and antenna violations | none | FLOW_VIOLATIONS | no corners | routed logic | flow |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | no corners | RTL, gates, routed | logic |
 
-The power bench runs one full-scale line with the logic as its synthesised gate netlist on the kit's cell transistors. The 23.85 uW comes from the `signoff run` of `.ci/run` on a clean clone on 2026-12-22, with the deck's trapezoidal integration. The same line under gear integration at trtol 3 (`signoff sim`, tt, the same day) gave 22.97 uW: the pixel follower and column load 7.46 uW, the preamplifier 4.97 uW, the gain stage 1.04 uW, the clock-gated logic 7.64 uW, and the clock and global count pins that the column loads 1.87 uW, with a full-scale code of 842. The two methods differ by 0.9 uW, which the design notes record.
-
-The noise figure is an estimate: `.noise` of the follower, column load and comparator chain at the operating point of a conversion, shaped by the CDS filter over the dark line's 1.85 us between the two decisions, plus kTC of C_H (148 uV at 125 C). ngspice devices are silent in a transient run, so no transient noise was simulated. A full-scale line, whose decisions lie 11.45 us apart, reads 0.78 to 0.87 LSB, which the bench prints beside the read noise.
-
-The project's own rows and goals hold the design review's figures. At every corner the held state that each line bench sets takes hold, a column whose comparator has tripped before the reset ramp falls sets reset_miss and a normal one does not, the dark column's unquantised code is 1.50 LSB or more (black level), the FD droop between the crossings is 0.42 LSB or less, the FD peak stays 0.36 V or more below vdda, and a step about 480 mV below the reset level converts within 0.65% of the step measured in the same run (`full_scale`). The dark code's sigma with the rounding of its two crossings, sqrt(sigma^2 + 1/4), is held to 0.7 LSB as a goal.
-
-Rows not yet met or built stand in `signoff/pending`, which CI prints: the model rows (INL and the model's agreement), the logic's flow rows, and the second circuit fault, which moves a figure of the model.
+The noise figure is an estimate from `.noise` plus kTC of C_H, since ngspice devices are silent in a transient run. The project's own rows and goals hold the design review's figures: the held state that each line bench sets, the early-crossing flag, the black level (1.84 LSB or more), the FD droop (0.41 LSB or less), the FD peak margin, a full-scale step's code (within 0.43%) and the dark code's sigma with the rounding of its crossings. `signoff/pending` lists what is not met, and CI prints it.
 
 ## Use
 
@@ -48,7 +46,7 @@ make convert      # builds the logic and converts a dark and a 100 mV row at typ
 .ci/run           # installs what it needs, builds, runs the sign-off and the tests
 ```
 
-`make test` runs the short tests of the project's scripts alone. `make layout` draws the core into `build/layout/core.gds`, and `scripts/plot_core_layout.py` (run with `$PYTHON_EXE`, which has the klayout module) makes `doc/core_layout.png` from it. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and the design notes record its results.
+`make test` runs the short tests of the project's scripts and the model alone. `make flow` takes the column logic through the stock OpenROAD flow into `build/flow`, and `make model-record` runs the model bench at every corner and then its transistor line for eight more column steps, writing `build/model_record/summary.csv`. The plots in `doc/` are made by `scripts/plot_*.py` from named runs, and the datasheet gives each command. They need matplotlib, which `requirements.txt` lists. `make layout` draws the core into `build/layout/core.gds`, and `scripts/plot_core_layout.py` (run with `$PYTHON_EXE`, which has the klayout module) makes `doc/core_layout.png` from it. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and the design notes record its results.
 
 ## Sign-off
 
@@ -61,8 +59,10 @@ The project needs `signoff`, the sign-off tool installed on its machines. CI run
 | `cells/` | One hand-written SPICE subcircuit a file: pixel, column_load, cds, preamp, gain_stage, core and channel |
 | `layout/` | The Magic script that draws the core from the kit's device generators |
 | `rtl/` | The column logic in SystemVerilog and its Icarus testbenches |
+| `flow/` | The OpenROAD flow's configuration, constraints, hooks and the timing script of the flow bench |
+| `model/` | The Python model of the channel |
 | `benches/` | ngspice decks and bench parts (photodiode model, column line, references, line timing, ramp), and the d_cosim wrappers |
-| `scripts/` | Yosys synthesis, the gate netlist writer, the global count stimulus and the core's layout plot |
+| `scripts/` | Yosys synthesis, the gate netlist writer, the global count stimulus, the model bench and its record, and the plots |
 | `signoff/` | The sign-off configurations of the channel and of the drawn core, the copy of the locked limits, the list of open items, and the corners of the crossing runs |
-| `doc/` | The design review table, the design notes and the plot of the drawn core |
+| `doc/` | The datasheet and its plots, the design review table and the design notes |
 | `tests/` | Tests of the scripts, their cases, and the planted faults |
