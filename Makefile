@@ -37,11 +37,12 @@ FLOW_FINAL := $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.v
 FLOW_SOURCES := flow/config.mk flow/constraint.sdc flow/plain_names.tcl flow/make_tracks.tcl \
 	flow/fastroute.tcl flow/post_cts.tcl flow/fill.tcl
 
-# The stock make tracks none of the hooks, so every run starts afresh.
+# The stock make tracks none of the hooks, so every run starts afresh. It runs on
+# one job, since its rules race under the jobs of a parallel make.
 $(FLOW_FINAL) &: $(LOGIC_BUILD)/column_logic.v $(FLOW_SOURCES)
 	@rm -rf $(FLOW_BUILD)/results $(FLOW_BUILD)/logs $(FLOW_BUILD)/reports $(FLOW_BUILD)/objects
 	@mkdir -p $(FLOW_BUILD)
-	@$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) \
+	@$(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) \
 		WORK_HOME=$(abspath $(FLOW_BUILD)) FLOW_VARIANT=base finish > $(FLOW_BUILD)/flow.log 2>&1 \
 		|| { tail -30 $(FLOW_BUILD)/flow.log; exit 1; }
 	@test -s $(FLOW_RESULTS)/6_final.odb && test -s $(FLOW_RESULTS)/6_final.v
