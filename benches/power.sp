@@ -79,11 +79,10 @@ cvalid valid 0 5f
 coverrange overrange 0 5f
 creset_miss reset_miss 0 5f
 
-* the cell netlist sets the time step at every clock edge. reltol 1e-3 halves the
-* run time. It has not been compared with a whole line at the default 1e-4.
-* under gear integration the run stopped with a time step too small just after a
-* clock edge inside the reset window. trapezoidal integration runs the whole line.
-.option reltol=1e-3 method=trap
+* trapezoidal steps damped by xmu 0.4, and klu. plain trapezoidal current rings on
+* the clock pin, which the rectified pin integral counts, and grows until the line
+* stops with a time step too small.
+.option reltol=1e-3 method=trap xmu=0.4 klu
 
 .control
 save vpixel#branch vcore_a#branch vcore_d#branch vlogic#branch vpin_clk#branch

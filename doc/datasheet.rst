@@ -274,13 +274,17 @@ passives at the slow corners and best-case at the fast one.
      - ``conversion``
    * - Column power, full-scale line (at most 30 uW)
      - extracted core
-     - POWER_TOTAL
+     - 23.2
      -
      -
      -
      - ``power``
 
-The dark code's sigma over 30 fixed-seed mismatch samples DARK_SIGMA_TEXT
+The dark code's sigma over 30 fixed-seed mismatch samples of the extracted
+core, taken on the unquantised code, is 0.034 LSB at tt and ss_cold, 0.030
+at ss_hot and 0.026 at ff_hot (limit 0.7 LSB, ``dark`` in the CI run), and
+sqrt(sigma^2 + 1/4), which adds the rounding of the two crossings, is
+0.501 LSB (goal 0.7 LSB).
 
 Transfer curve and linearity
 ----------------------------
@@ -364,7 +368,42 @@ Power
 
 .. image:: power_breakdown.png
 
-POWER_TEXT
+One full-scale line at tt draws 23.2 uW, against the specification's 30 uW,
+with the column logic as its synthesised gate netlist on the kit's cell
+transistors (``signoff sim signoff/boncolumn.toml power --corner tt --samples
+0`` on 2026-12-23, made into the plot by ``python3 scripts/plot_power.py``
+from that run's ``spec/values.csv``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Part
+     - Supply
+     - Power (uW)
+   * - Pixel follower and column load (2.5 uA)
+     - vdda
+     - 7.46
+   * - Preamplifier (1.5 uA tail) and the S2 dummy's inverter
+     - vdda
+     - 4.96
+   * - Gain stage (1.0 uA)
+     - vddd
+     - 1.04
+   * - Column logic, clock-gated
+     - vddd
+     - 7.88
+   * - Clock and global count pins that the column loads
+     - vddd
+     - 1.87
+   * - Column
+     -
+     - 23.21
+
+The pins are charged from the drivers of the clock and count bus on their
+rising edges, and that charge is counted against the column. At most two
+flip-flops see the free-running clock, and the counter is clocked only while
+it counts.
 
 Noise
 -----
@@ -461,7 +500,11 @@ above. The following are met without margin, or are not covered.
 - The one-pole fit of the comparator to the step runs gives a ramp-crossing
   delay 15 to 18 ns longer than the ramp runs' own. The conversion uses the
   ramp runs, so the fit is a check only.
-- POWER_NOT_MET
+- The power line runs under trapezoidal integration damped by xmu of 0.4.
+  Under plain trapezoidal integration it stopped with a time step too small
+  at 14.5 us after the bulk change, and gear integration at reltol 1e-3
+  stops within the reset window. The power was not run at corners other
+  than tt.
 - The model starts from the column step between the two crossings, so the
   pixel's FD droop (0.41 LSB at most between the crossings of a dark line,
   ``conversion``) is part of its input and not of the model.

@@ -185,6 +185,18 @@ Power bench integration
    runs whose rows come first, and took about 34 minutes, so the whole CI run
    took 48 minutes against its 40.
 
+Power bench after the bulk change
+   With the input pair's bulk on vdda, the power line stopped with a time
+   step too small at 14.51 us, just after the signal window closed, in the CI
+   run and again in a ``signoff sim`` of the same deck (``power``, tt). Plain
+   trapezoidal integration lets the current on the clock pin ring, and the
+   pin integral, which counts only the current into the pins, takes up the
+   ringing until the step collapses. The deck now damps the trapezoidal
+   steps with xmu of 0.4 and uses the KLU solver, and the line ran in 26
+   minutes beside other runs at 23.21 uW (``power``, tt). With a 5 ns
+   maximum step in place of 2 ns it gave 23.21 uW in the same time, so the
+   step was kept.
+
 Dark bench at one schematic sample
    One of the 30 mismatch samples of the dark bench on the schematic core at
    ss_hot (sample 12) stopped with a time step too small at the reset
