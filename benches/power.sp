@@ -79,9 +79,8 @@ cvalid valid 0 5f
 coverrange overrange 0 5f
 creset_miss reset_miss 0 5f
 
-* trapezoidal steps damped by xmu 0.4, and klu. plain trapezoidal current rings on
-* the clock pin, which the rectified pin integral counts, and grows until the line
-* stops with a time step too small.
+* damp the trapezoidal rule with xmu 0.4 and use klu. undamped, the clock pin current rings,
+* the rectified pin integral counts it, and the line stops at 14.5 us with a time step too small.
 .option reltol=1e-3 method=trap xmu=0.4 klu
 
 .control

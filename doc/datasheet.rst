@@ -9,7 +9,7 @@ the pixel's reset level across a 250 fF MIM holding capacitor C_H. The
 digital CDS is a 6-bit hold-and-go counter that counts from the start of the
 reset ramp, holds at the reset crossing, resumes at the signal crossing and,
 on overflow, latches the shared 10-bit global count once. The column counter
-runs for 64 clocks a line in all, and the column draws about 24 uW.
+runs for 64 clocks a line in all, and the column draws 23 uW.
 
 The method follows "A Low Power Dual CDS for a Column-Parallel CMOS Image
 Sensor" (Cho, Kim and Song), Section III.1.
@@ -42,9 +42,10 @@ synthesised to the kit's standard cells.
 Pins
 ----
 
-The channel is the column load, the core and the column logic. The pixel,
-the column line, the ramp, the bias references, the clock, the windows and
-the global counter are shared parts of the array and come from outside.
+The table covers the channel below the pixel: the column load, the core and
+the column logic. The pixel (``cells/pixel.sp``) sits in the array and
+reaches the channel through the column line. The ramp, the bias references,
+the clock, the windows and the global counter are shared by every column.
 
 .. list-table::
    :header-rows: 1
@@ -312,9 +313,9 @@ above.
 
 The same bench converts a 100 mV and a 480 mV column step on transistors,
 with the logic acting, and compares the codes with the model's for the steps
-measured at the crossings. The crossing delay falls linearly by 25 to 33 ns
+measured at the crossings. The crossing delay falls linearly by 24 to 33 ns
 from the reset level to the bottom of the range, which shows as a gain error
-of about 0.3% and is removed by the end points.
+of 0.2% to 0.3% and is removed by the end points.
 
 A longer record, ``make model-record`` on 2026-12-23, converts ten column
 steps from 20 mV to 505 mV on transistors at each corner and compares each

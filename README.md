@@ -35,7 +35,7 @@ The core (C_H, both switches, the preamplifier and the gain stage) is drawn in M
 | Routing and antenna violations | none | 0 | no corners | routed logic | flow |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | no corners | RTL, gates, routed | logic |
 
-The noise figure is an estimate from `.noise` plus kTC of C_H, since ngspice devices are silent in a transient run. The project's own rows and goals hold the design review's figures: the held state that each line bench sets, the early-crossing flag, the black level (1.84 LSB or more), the FD droop (0.41 LSB or less), the FD peak margin, a full-scale step's code (within 0.43%) and the dark code's sigma with the rounding of its crossings. `signoff/pending` lists what is not met, and CI prints it.
+The noise figure is an estimate from `.noise` plus kTC of C_H, since ngspice devices are silent in a transient run. The project's own rows and goals hold the design review's figures: the held state that each line bench sets, the early-crossing flag, the black level (1.84 LSB or more), the FD droop (0.41 LSB or less), the FD peak margin, a full-scale step's code (within 0.43%) and the dark code's sigma with the rounding of its crossings. `signoff/pending`, which CI prints, holds what is not met, and it is empty.
 
 ## Use
 
