@@ -14,10 +14,11 @@ rwire3a join2 mid3 106
 rwire3b mid3 join3 106
 rwire4a join3 mid4 106
 rwire4b mid4 bottom 106
-xwire1 mid1 vss cparasitic c=260f
-xwire2 mid2 vss cparasitic c=260f
-xwire3 mid3 vss cparasitic c=260f
-xwire4 mid4 vss cparasitic c=260f
+* plain capacitors with the kit's wiring factor, so that m scales them in the rest of the row
+cwire1 mid1 vss {260f*cap_cpara}
+cwire2 mid2 vss {260f*cap_cpara}
+cwire3 mid3 vss {260f*cap_cpara}
+cwire4 mid4 vss {260f*cap_cpara}
 
 * off select devices, 240 pixels a section of w 0.8 um each (239 in the last).
 * their sources sit on unselected followers whose FD holds the reset level.

@@ -1,23 +1,29 @@
 conversion: one line of a dark and a 100 mV step column, logic through d_cosim
 
 .include ramp_settings.sp
+.include charges.sp
 .include line_bench.sp
+.include ../cells/pixel.sp
+.include ../cells/column_load.sp
+.include ../cells/core.sp
+.include ../cells/channel.sp
 .include lit_column.sp
+.include rest_of_row.sp
 .include logic_pair.sp
 
-* charge of the step pixel for a 100 mV column step. the photodiode model keeps part of a
-* lit pixel's charge back on pd, more at low temperature and supply, so the charge follows both.
-.param step_electrons=2190 step_per_kelvin=-1.14 step_per_volt=-906
+
+* the rest of the row is dark
+.param rest_electrons=0 rest_per_kelvin=0 rest_per_volt=0
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2
+xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
 + clk logic_rst_n reset_window signal_window ramp 0 line_bench
 
 xdark vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
-+ fd_dark col_dark cmp_dark d_cmp_dark 0 lit_column electrons=0
++ fd_dark top_dark col_dark cmp_dark d_cmp_dark 0 lit_column electrons=0
 xstep vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
-+ fd_step col_step cmp_step d_cmp_step 0 lit_column electrons={step_electrons}
++ fd_step top_step col_step cmp_step d_cmp_step 0 lit_column electrons={step_electrons}
 + per_kelvin={step_per_kelvin} per_volt={step_per_volt}
 
 * the ramp's shift setting, for the figures
@@ -33,50 +39,18 @@ xlogic clk logic_rst_n reset_window signal_window d_cmp_dark d_cmp_step
 .control
 save dshift cmp_dark cmp_step col_dark col_step fd_dark fd_step vdda vddd ramp
 + xdark.xchannel.xcore.top xdark.xchannel.xcore.bottom xstep.xchannel.xcore.top xstep.xchannel.xcore.bottom
++ xrest_core.top xrest_core.bottom
 + dark9 dark8 dark7 dark6 dark5 dark4 dark3 dark2 dark1 dark0 valid_dark overrange_dark reset_miss_dark
 + step9 step8 step7 step6 step5 step4 step3 step2 step1 step0 valid_step overrange_step reset_miss_step
 tran 1n 14.45u 0 5n
-
+set held_cores = ( xdark.xchannel.xcore xstep.xchannel.xcore xrest_core )
+set code_columns = ( dark step )
+let code_time = 14.4u
+.endc
+.include line_checks.sp
+.control
 let supply = v(vdda)[0]
-let half = v(vddd)[0] / 2
 let pedestal = 2
-
-* held state set by .ic, as found at time zero
-let top_error = max(abs(v(xdark.xchannel.xcore.top)[0] - v(ramp)[0]), abs(v(xstep.xchannel.xcore.top)[0] - v(ramp)[0]))
-let bottom_error = max(abs(v(xdark.xchannel.xcore.bottom)[0] - supply + 1.7), abs(v(xstep.xchannel.xcore.bottom)[0] - supply + 1.7))
-let held_state_mv = max(top_error, bottom_error) * 1e3
-
-* latched codes and flags
-foreach column dark step
-  let code = 0
-  let weight = 512
-  foreach bit 9 8 7 6 5 4 3 2 1 0
-    let level = -1
-    meas tran level find v($column$bit) at=14.4u
-    if level > half
-      let code = code + weight
-    end
-    let weight = weight / 2
-  end
-  let code_$column = code
-  let flags = 0
-  let level = -1
-  meas tran level find v(overrange_$column) at=14.4u
-  if level > half
-    let flags = flags + 1
-  end
-  let level = -1
-  meas tran level find v(reset_miss_$column) at=14.4u
-  if level > half
-    let flags = flags + 1
-  end
-  let level = -1
-  meas tran level find v(valid_$column) at=14.4u
-  if level < half
-    let flags = flags + 1
-  end
-  let flags_$column = flags
-end
 
 * crossings on cmp, as the logic sees them
 meas tran t_reset_dark when v(cmp_dark)=$&half rise=1 td=1.5u
@@ -126,8 +100,8 @@ let settle_lsb = abs((col_step_early - col_step_later) - (col_dark_early - col_d
 echo "held_state_mv = $&held_state_mv"
 echo "dark_code = $&code_dark"
 echo "step_code = $&code_step"
-echo "flag_errors_dark = $&flags_dark"
-echo "flag_errors_step = $&flags_step"
+echo "flag_errors_dark = $&flag_errors_dark"
+echo "flag_errors_step = $&flag_errors_step"
 echo "step_mv = $&step_mv"
 echo "step_error_pct = $&step_error_pct"
 echo "dark_exact_lsb = $&exact_dark"

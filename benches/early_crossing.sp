@@ -2,15 +2,24 @@ early_crossing: a column already past the ramp top when the reset window opens, 
 
 .include ramp_settings.sp
 .include line_bench.sp
+.include photodiode.sp
+.include column_line.sp
+.include ../cells/pixel.sp
+.include ../cells/column_load.sp
+.include ../cells/core.sp
 .include ../cells/channel.sp
+.include rest_of_row.sp
 .include logic_pair.sp
 
 * column levels follow vdda, as the pixel's reset drain does
 .param col_reset={vdd-1.8}
 
+* the rest of the row is dark
+.param rest_electrons=0 rest_per_kelvin=0 rest_per_volt=0
+
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2
+xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
 + clk logic_rst_n reset_window signal_window ramp 0 line_bench
 
 * two columns driven through a follower's output resistance. the early one rises by

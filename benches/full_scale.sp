@@ -1,21 +1,26 @@
 full_scale: one line of a column about 480 mV below its reset level, logic through d_cosim
 
 .include ramp_settings.sp
+.include charges.sp
 .include line_bench.sp
+.include ../cells/pixel.sp
+.include ../cells/column_load.sp
+.include ../cells/core.sp
+.include ../cells/channel.sp
 .include lit_column.sp
+.include rest_of_row.sp
 .include logic_pair.sp
 
-* charge for about 480 mV on the column. the share that the photodiode model keeps back
-* changes with temperature and supply differently at full scale, so its terms are its own.
-.param full_electrons=7930 full_per_kelvin=2.2 full_per_volt=-2900
+* the rest of the row is at full scale as well, a flat bright field
+.param rest_electrons={full_electrons} rest_per_kelvin={full_per_kelvin} rest_per_volt={full_per_volt}
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2
+xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
 + clk logic_rst_n reset_window signal_window ramp 0 line_bench
 
 xfull vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
-+ fd col cmp d_cmp 0 lit_column electrons={full_electrons}
++ fd line_top col cmp d_cmp 0 lit_column electrons={full_electrons}
 + per_kelvin={full_per_kelvin} per_volt={full_per_volt}
 
 * the image's second column sees no crossing
@@ -23,49 +28,26 @@ aidle [0] [d_idle] idle_bridge
 .model idle_bridge adc_bridge(in_low=0.5 in_high=0.5)
 
 xlogic clk logic_rst_n reset_window signal_window d_cmp d_idle
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+ valid overrange reset_miss
++ full9 full8 full7 full6 full5 full4 full3 full2 full1 full0
++ valid_full overrange_full reset_miss_full
 + idle9 idle8 idle7 idle6 idle5 idle4 idle3 idle2 idle1 idle0
-+ idle_valid idle_overrange idle_reset_miss
++ valid_idle overrange_idle reset_miss_idle
 + vddd 0 logic_pair
 
 .control
 save cmp col ramp vdda vddd xfull.xchannel.xcore.top xfull.xchannel.xcore.bottom
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid overrange reset_miss
++ xrest_core.top xrest_core.bottom
++ full9 full8 full7 full6 full5 full4 full3 full2 full1 full0 valid_full overrange_full reset_miss_full
 tran 1n 14.6u 0 5n
-
-let half = v(vddd)[0] / 2
+set held_cores = ( xfull.xchannel.xcore xrest_core )
+set code_columns = ( full )
+let code_time = 14.55u
+.endc
+.include line_checks.sp
+.control
 let pedestal = 2
-
-* held state set by .ic, as found at time zero
-let top_error = abs(v(xfull.xchannel.xcore.top)[0] - v(ramp)[0])
-let bottom_error = abs(v(xfull.xchannel.xcore.bottom)[0] - v(vdda)[0] + 1.7)
-let held_state_mv = max(top_error, bottom_error) * 1e3
-
-* latched code and flags
-let code = 0
-let weight = 512
-foreach bit 9 8 7 6 5 4 3 2 1 0
-  let level = -1
-  meas tran level find v(code$bit) at=14.55u
-  if level > half
-    let code = code + weight
-  end
-  let weight = weight / 2
-end
-let flags = 0
-foreach flag overrange reset_miss
-  let level = -1
-  meas tran level find v($flag) at=14.55u
-  if level > half
-    let flags = flags + 1
-  end
-end
-let level = -1
-meas tran level find v(valid) at=14.55u
-if level < half
-  let flags = flags + 1
-end
+let code = code_full
+let flags = flag_errors_full
 
 * decisions on cmp, and where the ramp met the held node
 meas tran t_reset when v(cmp)=$&half rise=1 td=1.5u

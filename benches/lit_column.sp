@@ -1,14 +1,16 @@
-* one column from the photodiode to cmp: pixel, column line and channel
+* one column from the photodiode to cmp: pixel, column line and channel. the deck includes
+* the cells, so that a bench script can take them from the sign-off netlist instead.
 .include photodiode.sp
 .include column_line.sp
-.include ../cells/pixel.sp
-.include ../cells/channel.sp
 
 .subckt lit_column vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
-+ fd col cmp d_cmp vss electrons=0 per_kelvin=0 per_volt=0
++ fd line_top col cmp d_cmp vss electrons=0 per_kelvin=0 per_volt=0
 xdiode pd vss photodiode electrons={electrons} per_kelvin={per_kelvin} per_volt={per_volt}
-xpixel vdda vrd rst_n tx sel pd fd pixel_out vss pixel
-xline pixel_out col vdda vrd vss column_line
+
+* the selected pixel at the line's far end (line_top), where a bench may hang the
+* pixel of another row
+xpixel vdda vrd rst_n tx sel pd fd line_top vss pixel
+xline line_top col vdda vrd vss column_line
 xchannel col vbload ramp s1 s2 vbtail vbgain cmp vdda vddd vss channel
 
 * cmp into the logic's digital domain. the threshold band is closed at mid-supply,

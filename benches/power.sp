@@ -7,17 +7,24 @@ power: one full-scale line, the logic as its gate netlist on the kit's cell tran
 .include ../cells/pixel.sp
 .include ../cells/column_load.sp
 .include ../cells/core.sp
+.include rest_of_row.sp
 .include $ROOT/build/logic/column_logic.sp
 .include $ROOT/build/power/global_count.sp
 
-* charge for about 490 mV on the column, just inside full scale
+* charge for about 490 mV on the column, just inside full scale, and the rest of the row alike
 .param full_electrons=7000
+.param rest_electrons={full_electrons} rest_per_kelvin=0 rest_per_volt=0
 
-* bench references on their own supplies, shared by every column on a chip
+* bias masters on their own supplies. a column's share is their current over the 1280
+* columns of the row.
 vbench_a bench_a 0 {vdd}
 vbench_d bench_d 0 {vddd}
-xline bench_a bench_d vrd vbload vbtail vbgain sel rst_n tx s1 s2
+xline bench_a bench_d vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
 + clk logic_rst_n reset_window signal_window ramp 0 line_bench
+
+* supplies of the rest of the row, not counted
+vrest_a vdda 0 {vdd}
+vrest_d vddd 0 {vddd}
 
 * the column's own supplies
 vpixel pixel_a 0 {vdd}
@@ -57,46 +64,52 @@ vpin3 bus3 count3 0
 vpin2 bus2 count2 0
 vpin1 bus1 count1 0
 vpin0 bus0 count0 0
-vpin_clk clk clk_pin 0
+
+* clock driver into the column's clock pin
+rclk clk clk_driven 200
+cclk clk_driven 0 10f
+vpin_clk clk_driven clk_pin 0
 
 xlogic clk_pin logic_rst_n cmp reset_window signal_window
 + count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid overrange reset_miss
++ full9 full8 full7 full6 full5 full4 full3 full2 full1 full0 valid_full overrange_full reset_miss_full
 + logic_d 0 column_logic_gates
 
 * code outputs into the readout bus
-ccode9 code9 0 5f
-ccode8 code8 0 5f
-ccode7 code7 0 5f
-ccode6 code6 0 5f
-ccode5 code5 0 5f
-ccode4 code4 0 5f
-ccode3 code3 0 5f
-ccode2 code2 0 5f
-ccode1 code1 0 5f
-ccode0 code0 0 5f
-cvalid valid 0 5f
-coverrange overrange 0 5f
-creset_miss reset_miss 0 5f
+cfull9 full9 0 5f
+cfull8 full8 0 5f
+cfull7 full7 0 5f
+cfull6 full6 0 5f
+cfull5 full5 0 5f
+cfull4 full4 0 5f
+cfull3 full3 0 5f
+cfull2 full2 0 5f
+cfull1 full1 0 5f
+cfull0 full0 0 5f
+cvalid_full valid_full 0 5f
+coverrange_full overrange_full 0 5f
+creset_miss_full reset_miss_full 0 5f
 
-* damp the trapezoidal rule with xmu 0.4 and use klu. undamped, the clock pin current rings,
+* damp the trapezoidal rule with xmu 0.2 and use klu. undamped, the clock pin current rings,
 * the rectified pin integral counts it, and the line stops at 14.5 us with a time step too small.
-.option reltol=1e-3 method=trap xmu=0.4 klu
+* with the rest of the row, xmu 0.4 and gear both stop at the reset crossing.
+.option reltol=1e-3 method=trap xmu=0.2 klu
 
 .control
 save vpixel#branch vcore_a#branch vcore_d#branch vlogic#branch vpin_clk#branch
++ vbench_a#branch vbench_d#branch
 + vpin9#branch vpin8#branch vpin7#branch vpin6#branch vpin5#branch
 + vpin4#branch vpin3#branch vpin2#branch vpin1#branch vpin0#branch
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid cmp core_a logic_d
-+ ramp xcore.top xcore.bottom
++ full9 full8 full7 full6 full5 full4 full3 full2 full1 full0 valid_full overrange_full reset_miss_full
++ cmp core_a logic_d vdda vddd ramp xcore.top xcore.bottom xrest_core.top xrest_core.bottom
 tran 1n 17.36u 0 2n
-
+set held_cores = ( xcore xrest_core )
+set code_columns = ( full )
+let code_time = 17.3u
+.endc
+.include line_checks.sp
+.control
 let line = 17.36u
-
-* held state set by .ic, as found at time zero
-let top_error = abs(v(xcore.top)[0] - v(ramp)[0])
-let bottom_error = abs(v(xcore.bottom)[0] - v(core_a)[0] + 1.7)
-let held_state_mv = max(top_error, bottom_error) * 1e3
 let last = length(time) - 1
 
 * charge from each supply over the line
@@ -104,6 +117,8 @@ let q_pixel = integ(i(vpixel))
 let q_core_a = integ(i(vcore_a))
 let q_core_d = integ(i(vcore_d))
 let q_logic = integ(i(vlogic))
+let q_bias_a = integ(i(vbench_a))
+let q_bias_d = integ(i(vbench_d))
 
 * pins draw their charge from the driver's supply on rising edges only
 let pin_charge = 0
@@ -120,18 +135,8 @@ let core_analog_uw = -q_core_a[last] / line * analog_supply * 1e6
 let gain_stage_uw = -q_core_d[last] / line * digital_supply * 1e6
 let logic_uw = -q_logic[last] / line * digital_supply * 1e6
 let pins_uw = pin_charge / line * digital_supply * 1e6
-let column_uw = pixel_uw + core_analog_uw + gain_stage_uw + logic_uw + pins_uw
-
-let code = 0
-let weight = 512
-foreach bit 9 8 7 6 5 4 3 2 1 0
-  let level = -1
-  meas tran level find v(code$bit) at=17.3u
-  if level > digital_supply / 2
-    let code = code + weight
-  end
-  let weight = weight / 2
-end
+let bias_uw = -(q_bias_a[last] * analog_supply + q_bias_d[last] * digital_supply) / line / 1280 * 1e6
+let column_uw = pixel_uw + core_analog_uw + gain_stage_uw + logic_uw + pins_uw + bias_uw
 
 echo "held_state_mv = $&held_state_mv"
 echo "pixel_uw = $&pixel_uw"
@@ -139,7 +144,9 @@ echo "core_analog_uw = $&core_analog_uw"
 echo "gain_stage_uw = $&gain_stage_uw"
 echo "logic_uw = $&logic_uw"
 echo "pins_uw = $&pins_uw"
+echo "bias_uw = $&bias_uw"
 echo "column_uw = $&column_uw"
-echo "full_scale_code = $&code"
+echo "full_scale_code = $&code_full"
+echo "flag_errors = $&flag_errors_full"
 .endc
 .end

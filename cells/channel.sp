@@ -1,6 +1,5 @@
-* one column channel: load, core and the column logic's input load
-.include column_load.sp
-.include core.sp
+* one column channel: load, core and the column logic's input load. decks include
+* column_load and core beside it.
 
 .subckt channel col vbload ramp s1 s2 vbtail vbgain cmp vdda vddd vss
 xload col vbload vss column_load

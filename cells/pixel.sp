@@ -17,10 +17,14 @@ xfollower vdda fd follower vss sg13_hv_nmos w=0.8u l=0.6u ng=1
 * select: as wide as the follower so its drop stays under 0.1 V
 xselect follower sel col vss sg13_hv_nmos w=0.8u l=0.6u ng=1
 
+* wire loads are plain capacitors with the kit's wiring factor cap_cpara, as its cparasitic
+* would give, because an instance's m does not reach into a nested cparasitic and a bench
+* stands the rest of the row in for one pixel scaled by m.
+
 * fd wire: about 6 um of Metal1 and Metal2 in the 3 um pitch, coupled to the row lines beside it.
 * it also holds the tx kick on FD under 0.2 V, which keeps the FD peak 0.3 V below vdda.
-xfd_wire fd vss cparasitic c=0.8f
+cfd_wire fd vss {0.8f*cap_cpara}
 
 * follower source wire, about 2 um
-xfollower_wire follower vss cparasitic c=0.15f
+cfollower_wire follower vss {0.15f*cap_cpara}
 .ends pixel

@@ -225,6 +225,65 @@ Sampling switch opening in the model's core runs
    plate by 85 mV, which carried the held node away from the ramp and left no
    decision. The core runs hold S1 closed for the whole pass.
 
+The row
+-------
+
+Column-load bias line at the row change
+   Between rows every column line falls to about 0 V and each load enters
+   deep triode. With the other 1279 columns on vbload, a 1:1 master behind
+   10 kohm and about 10 pF (the first bench's network), the row change left
+   the dark column with no signal crossing (``conversion``, ss_hot, run with
+   the rest of the row and that network set by ``--at``). The master is now
+   64 loads in parallel, with 100 pF at each array edge, so the line settles
+   in tens of nanoseconds. The row bench puts the dark column's code after a
+   full-scale row within 0.001 LSB of its code after a dark row at every
+   corner (``row``).
+
+m stops at the kit's nested capacitors
+   An instance's m reaches the kit's transistors, whose subcircuits take m,
+   but not a cparasitic or a cap_cmim nested inside a cell. The first rest of
+   the row therefore had one column's FD wire, column line wire and C_H
+   beside 1279 columns' devices, and its full-scale columns stepped by
+   0.78 V in place of about 0.47 V (``conversion``, tt, rest at full scale).
+   The wire loads of the pixel and the column line are now plain capacitors
+   with the kit's wiring factor cap_cpara, which m scales, and the other 1278
+   holding capacitors of the rest stand on the core's labelled plates as the
+   kit's cmim_core model. A two-element check gave 10 pF for ten 1 pF
+   capacitors scaled this way, and 1 pF through a nested cparasitic.
+
+Streak through the ramp
+   With the rest of the row in place and the ramp buffer of the first bench
+   (500 ohm), the dark column read 2.57 LSB with the rest of the row dark and
+   3.66 LSB with the rest at full scale, which latches a dark code of 4
+   (``conversion``, tt). Runs that gave the rest a line of its own, one at a
+   time, showed the cause: a separate ramp brought the difference to 0.20 LSB,
+   while separate vbload, vbtail or vbgain lines left it at 0.8 to 1.2 LSB.
+   The 1280 comparator inputs kick the ramp as each held node nears it, so a
+   bright rest of the row, whose held nodes are far below the ramp at the dark
+   column's signal crossing, changes what the ramp does there. With a 50 ohm
+   buffer at each array edge and the line's 110 ohm the difference is
+   0.06 LSB, and with 10 ohm it was 0.15 LSB (both tt, 1:32 bias masters).
+   The ramp generator must therefore drive the row from both edges at 50 ohm
+   or less, which the datasheet states.
+
+Tail bias line
+   The 1280 preamplifier tails follow the input common mode, and their drains
+   kick vbtail through the ramps. With a 1:32 master and 20 pF at each edge the
+   dark column read 0.5 LSB higher than a column alone, in both images
+   (``conversion``, tt). The tail and gain stage masters are now 128 column
+   devices each, with 100 pF at each edge, which brings the dark column back
+   within 0.05 LSB of a column alone.
+
+Line run time
+   The rest of the row doubled the work of every line run, and the dark
+   bench's run grew from under 30 s to 48 s (tt). The clock reached the logic
+   bridge through 200 ohm into 10 fF, a time constant of 2 ps that set the
+   time step at every clock edge. The bridge draws no current, so the clock
+   now drives it directly, and the power deck, whose clock meets transistor
+   pins, keeps its driver at the pin. The rest's synchroniser flip-flop, 25
+   transistors that only load its cmp, is now its D pin's Liberty capacitance.
+   The dark run takes 17 s (tt) and a conversion run 1.4 minutes.
+
 Column logic
 ------------
 

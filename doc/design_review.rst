@@ -209,3 +209,37 @@ read again against the specification and the measured figures.
      - The input devices have two fingers each (ng = 2), and G and d are
        taken again after the drawing.
      - LVS of the core's analog configuration.
+
+Third round
+-----------
+
+The channel as built was read again against the specification, this time
+with the whole row of 1280 columns in view.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - At the row change all 1280 column lines rise together out of deep
+       triode and kick the column-load bias line by about 120 mV. Through a
+       1:1 master and 10 kohm the line recovers with a time constant of about
+       3 us, so the dark column reads 0 with no signal crossing (ss_hot).
+       With the bias line held, a bright rest of the row still moves the dark
+       column by about 0.4 LSB.
+     - high
+     - Every line bench carries the rest of the row as one instance of each
+       cell scaled by 1279 on every shared line, through the bias network
+       that a chip would build: masters of 64 and 128 column devices with
+       100 pF at each array edge, and the ramp driven from both edges at
+       50 ohm. The ramp was the line that carried the streak.
+     - ``conversion``, ``dark``, ``full_scale``, ``early_crossing``,
+       ``power`` and the ``model`` bench's line run in the row. The ``row``
+       bench runs two lines at every corner, with rows ``row_dark_code``,
+       ``row_step_error``, ``row_flag_errors`` and ``held_state_row``, and
+       goals ``row_change``, ``streak`` and ``row_black_level``.

@@ -2,18 +2,15 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 
+from bench_runs import BENCHES, deck, logic_pair, simulate  # noqa: E402
 from model import channel  # noqa: E402
-
-BENCHES = ROOT / "benches"
-COSIM_IMAGE = ROOT / "build" / "cosim" / "column_logic_cosim.vvp"
 
 
 class LineError(ValueError):
@@ -41,42 +38,6 @@ def read_line(text):
     return columns
 
 
-def deck(folder, name, title, includes):
-    path = folder / f"{name}.sp"
-    path.write_text("\n".join([title, *(f'.include "{include}"' for include in includes), ".end", ""]))
-    return path
-
-
-def simulate(path, folder):
-    log = path.with_suffix(".log")
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    # a measure that finds no crossing is expected, and the decks mark it -1. a pass
-    # that stops short is run once more, so each stop needs its own retry.
-    errors = re.findall(r"(?m)^(?:Error|ERROR)\b(?!: measure).*", text)
-    stops = len(re.findall(r"Timestep too small", text))
-    retries = len(re.findall(r"(?m)^model_run retry ", text))
-    short = re.findall(r"(?m)^model_run short .*", text)
-    if done.returncode != 0 or errors or short or stops > retries:
-        raise SystemExit(f"ngspice failed on {path.name}; see {log}")
-    return text
-
-
-def logic_pair(folder):
-    """The logic pair with the cosim image linked into the run's folder, since ngspice lowers the case of sim_args."""
-    link = folder / "column_logic_cosim.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(COSIM_IMAGE)
-    text = (BENCHES / "logic_pair.sp").read_text()
-    text, count = re.subn(r'sim_args=\["[^"]*"\]', 'sim_args=["./column_logic_cosim.vvp"]', text)
-    if count != 1:
-        raise SystemExit("benches/logic_pair.sp has no single sim_args to point at the cosim image")
-    path = folder / "logic_pair.sp"
-    path.write_text(text)
-    return path
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--small-step", type=float, default=0.1)
@@ -85,8 +46,6 @@ def main():
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    if not COSIM_IMAGE.exists():
-        raise SystemExit(f"{COSIM_IMAGE} is missing; run make cosim")
 
     core_runs = deck(folder, "core_runs", "model core runs", [header, netlist, BENCHES / "model" / "core_runs.sp"])
     runs = channel.read_block_runs(simulate(core_runs, folder))
@@ -116,8 +75,8 @@ def main():
         "full_scale_code": large["code"],
         "full_scale_model_code": large_model,
         "full_scale_difference_lsb": abs(large_model - large["code"]),
-        "line_flags_small": small["flags"],
-        "line_flags_large": large["flags"],
+        "line_flag_errors_small": small["flags"],
+        "line_flag_errors_large": large["flags"],
         "hold_coupling": model.hold_coupling(),
         "ramp_share": model.far_share(),
         "net_gain": model.hold_coupling() / model.far_share(),

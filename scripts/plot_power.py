@@ -21,6 +21,7 @@ PARTS = {
     "gain_stage_uw": "gain stage",
     "logic_uw": "column logic",
     "pins_uw": "clock and count pins",
+    "bias_uw": "share of the bias masters",
 }
 
 

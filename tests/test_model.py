@@ -153,8 +153,8 @@ def test_level_without_a_crossing_fails():
 
 
 LINE = """model_line held_error=1e-5
-model_line column=small code=202 flags=1 step=0.1 t_reset=1.8e-6 t_signal=5.6e-6
-model_line column=large code=961 flags=1 step=0.48 t_reset=1.8e-6 t_signal=13.2e-6
+model_line column=small code=202 flags=0 step=0.1 t_reset=1.8e-6 t_signal=5.6e-6
+model_line column=large code=961 flags=0 step=0.48 t_reset=1.8e-6 t_signal=13.2e-6
 model_line done
 """
 

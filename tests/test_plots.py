@@ -19,7 +19,8 @@ core_analog_uw = 4.96665
 gain_stage_uw = 1.03634
 logic_uw = 7.63762
 pins_uw = 1.86644
-column_uw = 22.9707
+bias_uw = 0.81
+column_uw = 23.7807
 """
 
 
@@ -125,7 +126,7 @@ def power_values(tmp_path):
     (spec / "power" / "tt").mkdir(parents=True)
     (spec / "power" / "tt" / "run.log").write_text(POWER_LOG)
     values = spec / "values.csv"
-    values.write_text("row,where,value,unit,netlist\ncolumn_power,tt,22.9707,uW,schematic\n"
+    values.write_text("row,where,value,unit,netlist\ncolumn_power,tt,23.7807,uW,schematic\n"
                       "held_state_power,tt,7.77156e-13,mV,schematic\n")
     return values
 

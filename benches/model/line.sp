@@ -1,15 +1,21 @@
-* model bench line: two cores converting a 100 mV and a full-scale column step,
-* logic through d_cosim. the bench's script includes the logic pair ahead of this deck.
+* model bench line: two cores converting a 100 mV and a full-scale column step in a dark
+* row, logic through d_cosim. the bench's script includes the sign-off netlist and the
+* logic pair ahead of this deck.
 .include ../ramp_settings.sp
 .include ../line_bench.sp
+.include ../photodiode.sp
+.include ../column_line.sp
+.include ../rest_of_row.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * column levels follow vdda, as the pixel's reset drain does
 .param col_reset={vdd-1.8}
 .param small_step=0.1 large_step=0.48
+.param rest_electrons=0 rest_per_kelvin=0 rest_per_volt=0
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2
+xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
 + clk logic_rst_n reset_window signal_window ramp 0 line_bench
 
 * each column steps down over 0.3 us from the transfer pulse, through the
@@ -39,34 +45,23 @@ xlogic clk logic_rst_n reset_window signal_window d_cmp_small d_cmp_large
 .ic v(xsmall.top)={v_az} v(xsmall.bottom)={col_reset} v(xlarge.top)={v_az} v(xlarge.bottom)={col_reset}
 
 .control
-save cmp_small cmp_large col_small col_large vddd ramp
-+ xsmall.top xsmall.bottom xlarge.top xlarge.bottom
+save cmp_small cmp_large col_small col_large vdda vddd ramp
++ xsmall.top xsmall.bottom xlarge.top xlarge.bottom xrest_core.top xrest_core.bottom
 + small9 small8 small7 small6 small5 small4 small3 small2 small1 small0 valid_small overrange_small reset_miss_small
 + large9 large8 large7 large6 large5 large4 large3 large2 large1 large0 valid_large overrange_large reset_miss_large
 tran 1n 14.45u 0 5n
-
-let half = v(vddd)[0] / 2
+set held_cores = ( xrest_core )
+set code_columns = ( small large )
+let code_time = 14.4u
+.endc
+.include ../line_checks.sp
+.control
 let held_error = max(abs(v(xsmall.top)[0] - v(ramp)[0]), abs(v(xlarge.top)[0] - v(ramp)[0]))
-echo "model_line held_error=$&held_error"
+echo "model_line held_error=$&held_error rest_held_mv=$&held_state_mv"
 
 foreach column small large
-  let code = 0
-  let weight = 512
-  foreach bit 9 8 7 6 5 4 3 2 1 0
-    let level = -1
-    meas tran level find v($column$bit) at=14.4u
-    if level > half
-      let code = code + weight
-    end
-    let weight = weight / 2
-  end
-  let valid = -1
-  let overrange = -1
-  let reset_miss = -1
-  meas tran valid find v(valid_$column) at=14.4u
-  meas tran overrange find v(overrange_$column) at=14.4u
-  meas tran reset_miss find v(reset_miss_$column) at=14.4u
-  let flags = (valid gt half) + 2 * (overrange gt half) + 4 * (reset_miss gt half)
+  let code = code_{$column}
+  let flags = flag_errors_{$column}
   let t_reset = -1
   let t_signal = -1
   meas tran t_reset when v(cmp_$column)=$&half rise=1 td=1.5u

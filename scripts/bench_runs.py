@@ -1,0 +1,47 @@
+"""Decks of the bench scripts: written into the run's folder, simulated there, and checked."""
+
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+COSIM_IMAGE = ROOT / "build" / "cosim" / "column_logic_cosim.vvp"
+
+
+def deck(folder, name, title, includes):
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join([title, *(f'.include "{include}"' for include in includes), ".end", ""]))
+    return path
+
+
+def simulate(path, folder, prefix="model_run"):
+    log = path.with_suffix(".log")
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    # a measure that finds no crossing is expected, and the decks mark it -1. a pass
+    # that stops short is run once more, so each stop needs its own retry.
+    errors = re.findall(r"(?m)^(?:Error|ERROR)\b(?!: measure).*", text)
+    stops = len(re.findall(r"Timestep too small", text))
+    retries = len(re.findall(rf"(?m)^{prefix} retry ", text))
+    short = re.findall(rf"(?m)^{prefix} short .*", text)
+    if done.returncode != 0 or errors or short or stops > retries:
+        raise SystemExit(f"ngspice failed on {path.name}; see {log}")
+    return text
+
+
+def logic_pair(folder):
+    """The logic pair with the cosim image linked into the run's folder, since ngspice lowers the case of sim_args."""
+    if not COSIM_IMAGE.exists():
+        raise SystemExit(f"{COSIM_IMAGE} is missing; run make cosim")
+    link = folder / "column_logic_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(COSIM_IMAGE)
+    text = (BENCHES / "logic_pair.sp").read_text()
+    text, count = re.subn(r'sim_args=\["[^"]*"\]', 'sim_args=["./column_logic_cosim.vvp"]', text)
+    if count != 1:
+        raise SystemExit("benches/logic_pair.sp has no single sim_args to point at the cosim image")
+    path = folder / "logic_pair.sp"
+    path.write_text(text)
+    return path

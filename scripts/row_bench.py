@@ -1,0 +1,102 @@
+"""Row bench: the judged row after a full-scale and after a dark row, with the rest of the row dark and at full scale."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from bench_runs import BENCHES, deck, logic_pair, simulate  # noqa: E402
+
+FULL = "{full_electrons}", "{full_per_kelvin}", "{full_per_volt}"
+DARK = "0", "0", "0"
+
+# the previous row's image and the image of the judged row's other 1279 columns
+CASES = {
+    "after_full": (FULL, DARK),
+    "after_dark": (DARK, DARK),
+    "rest_full": (DARK, FULL),
+}
+FIELDS = ("held_state_mv", "dark_code", "step_code", "dark_flags", "step_flags",
+          "dark_exact", "step", "reset_count", "vbload_drift_uv")
+PEDESTAL = 2
+LSB = 0.5e-3
+
+
+class RowError(ValueError):
+    pass
+
+
+def read_row_line(text):
+    """The judged row's figures from one run's log."""
+    record = {}
+    for line in text.splitlines():
+        if line.startswith("row_line ") and "=" in line:
+            for word in line.split()[1:]:
+                name, _, value = word.partition("=")
+                try:
+                    record[name] = float(value)
+                except ValueError:
+                    raise RowError(f"unreadable row record: {line.strip()}") from None
+    if "row_line done" not in text:
+        raise RowError("the row's lines did not finish")
+    missing = [name for name in FIELDS if name not in record]
+    if missing:
+        raise RowError(f"the row record has no {', '.join(missing)}")
+    if record["step"] <= 0:
+        raise RowError("the 100 mV column made no step between its crossings")
+    return record
+
+
+def case_figures(records):
+    """Figures of each case, and the row change and streak between them."""
+    figures = {}
+    for name, record in records.items():
+        figures[f"{name}_dark_exact_lsb"] = record["dark_exact"]
+        figures[f"{name}_dark_code"] = record["dark_code"]
+        figures[f"{name}_step_code"] = record["step_code"]
+        figures[f"{name}_step_error_pct"] = 100 * ((record["step_code"] - PEDESTAL) * LSB - record["step"]) / record["step"]
+        figures[f"{name}_flag_errors"] = record["dark_flags"] + record["step_flags"]
+        figures[f"{name}_reset_count"] = record["reset_count"]
+        figures[f"{name}_vbload_drift_uv"] = record["vbload_drift_uv"]
+    figures["row_change_lsb"] = abs(records["after_full"]["dark_exact"] - records["after_dark"]["dark_exact"])
+    figures["streak_lsb"] = abs(records["rest_full"]["dark_exact"] - records["after_dark"]["dark_exact"])
+    figures["dark_code"] = max(record["dark_code"] for record in records.values())
+    figures["step_error_pct"] = max((figures[f"{name}_step_error_pct"] for name in records), key=abs)
+    figures["black_level_lsb"] = min(record["dark_exact"] for record in records.values())
+    figures["flag_errors"] = sum(figures[f"{name}_flag_errors"] for name in records)
+    figures["held_state_mv"] = max(record["held_state_mv"] for record in records.values())
+    return figures
+
+
+def run_case(name, images, header, netlist, folder):
+    (previous, rest) = images
+    case_folder = folder / name
+    case_folder.mkdir(exist_ok=True)
+    settings = case_folder / "images.sp"
+    settings.write_text(
+        f".param previous_electrons={previous[0]} previous_per_kelvin={previous[1]} previous_per_volt={previous[2]}\n"
+        f".param rest_electrons={rest[0]} rest_per_kelvin={rest[1]} rest_per_volt={rest[2]}\n")
+    lines = deck(case_folder, "lines", f"row bench, {name.replace('_', ' ')}",
+                 [header, netlist, ROOT / "cells" / "channel.sp", logic_pair(case_folder), settings,
+                  BENCHES / "row" / "lines.sp"])
+    return read_row_line(simulate(lines, case_folder, prefix="row_line"))
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+
+    # one ngspice thread a case, each in a folder of its own
+    with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
+        futures = {name: pool.submit(run_case, name, images, header, netlist, folder) for name, images in CASES.items()}
+        records = {name: future.result() for name, future in futures.items()}
+
+    for name, value in case_figures(records).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
