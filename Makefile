@@ -165,7 +165,7 @@ model-record: all
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
-CROSSING_BENCHES := readout fd_droop autozero stability conversion full_scale model
+CROSSING_BENCHES := readout fd_droop autozero stability conversion full_scale model row
 
 # the deck can't know its process, so the full-scale charge overshoots the range at
 # fast devices with the low supply and at slow devices with fast passives

@@ -11,7 +11,6 @@ conversion: one line of a dark and a 100 mV step column, logic through d_cosim
 .include rest_of_row.sp
 .include logic_pair.sp
 
-
 * the rest of the row is dark
 .param rest_electrons=0 rest_per_kelvin=0 rest_per_volt=0
 

@@ -55,9 +55,9 @@ rsw sw_drive signal_window 200
 csw signal_window vss 10f
 .ends logic_controls
 
-* ramp: idle at v_az, top at v_top, falls lsb_step each 10 ns clock. the 1280 comparator
-* inputs kick the ramp as each column's held node nears it, so a row whose rest is bright
-* reads a dark column 1.1 LSB higher through a 500 ohm buffer. each edge's buffer is therefore
+* ramp: idle at v_az, top at v_top, falls lsb_step each 10 ns clock. through a 500 ohm
+* buffer a row whose rest is bright reads a dark column 1.1 LSB higher, since the 1280
+* comparator inputs load the ramp by their held levels. each edge's buffer is therefore
 * 50 ohm, and the line is 3.8 mm of 3 um Metal3 (110 ohm).
 .param ramp_buffer_r=50 ramp_line_r=110
 

@@ -1,6 +1,7 @@
 power: one full-scale line, the logic as its gate netlist on the kit's cell transistors
 
 .include ramp_settings.sp
+.include charges.sp
 .include line_bench.sp
 .include photodiode.sp
 .include column_line.sp
@@ -11,9 +12,9 @@ power: one full-scale line, the logic as its gate netlist on the kit's cell tran
 .include $ROOT/build/logic/column_logic.sp
 .include $ROOT/build/power/global_count.sp
 
-* charge for about 490 mV on the column, just inside full scale, and the rest of the row alike
-.param full_electrons=7000
-.param rest_electrons={full_electrons} rest_per_kelvin=0 rest_per_volt=0
+* the full-scale charge of the line benches, about 480 mV on the column, and the rest of
+* the row alike
+.param rest_electrons={full_electrons} rest_per_kelvin={full_per_kelvin} rest_per_volt={full_per_volt}
 
 * bias masters on their own supplies. a column's share is their current over the 1280
 * columns of the row.
@@ -32,7 +33,7 @@ vcore_a core_a 0 {vdd}
 vcore_d core_d 0 {vddd}
 vlogic logic_d 0 {vddd}
 
-xdiode pd 0 photodiode electrons={full_electrons}
+xdiode pd 0 photodiode electrons={full_electrons} per_kelvin={full_per_kelvin} per_volt={full_per_volt}
 xpixel pixel_a vrd rst_n tx sel pd fd pixel_out 0 pixel
 xcolumn_line pixel_out col pixel_a vrd 0 column_line
 xload col vbload 0 column_load

@@ -9,7 +9,8 @@ the pixel's reset level across a 250 fF MIM holding capacitor C_H. The
 digital CDS is a 6-bit hold-and-go counter that counts from the start of the
 reset ramp, holds at the reset crossing, resumes at the signal crossing and,
 on overflow, latches the shared 10-bit global count once. The column counter
-runs for 64 clocks a line in all, and the column draws 23 uW.
+runs for 64 clocks a line in all, and the column draws 25 uW in a row of 1280
+columns.
 
 The method follows "A Low Power Dual CDS for a Column-Parallel CMOS Image
 Sensor" (Cho, Kim and Song), Section III.1.
@@ -60,14 +61,16 @@ the clock, the windows and the global counter are shared by every column.
    * - ramp
      - analog
      - Shared ramp, idle at V_AZ = 0.8 V, stepping to V_TOP = V_AZ + 31 LSB and
-       falling by G x 0.5 mV a clock
+       falling by G x 0.5 mV a clock, driven from both array edges (see
+       Integration in the row)
    * - s1, s2
      - input
      - Sampling and auto-zero switch controls, vss to vdda
    * - vbload, vbtail, vbgain
      - bias
      - Gate bias lines of the column load (2.5 uA), the preamplifier tail
-       (1.5 uA) and the gain stage (1.0 uA), from 1:1 masters
+       (1.5 uA) and the gain stage (1.0 uA), from the row's masters (see
+       Integration in the row)
    * - clk
      - input
      - 100 MHz clock, vss to vddd
@@ -153,13 +156,141 @@ crossing less the reset crossing plus a pedestal P of 2 LSB, so a dark pixel
 reads 2. A code below zero reads 0, and a line with no signal crossing reads
 1023 with overrange set.
 
+Integration in the row
+----------------------
+
+A chip holds 1280 columns, two tiers on each side of the pixel array, and
+they share the bias lines vbload, vbtail and vbgain, the ramp, the reset drain
+vrd and the lines of the selected row. Whatever one column does to a shared
+line, the other 1279 do at the same moment, so each shared line must be built
+for the whole row. At the row change every column line rises together from
+near 0 V, which kicks vbload, and the 1280 comparator inputs kick the ramp as
+the held nodes near it. The channel meets its figures with the network below,
+which every line bench builds. The rest of the row stands on each shared line
+as one instance of each cell scaled by 1279, with an image of its own
+(``benches/rest_of_row.sp``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 16 18 16
+
+   * - Line
+     - Source
+     - Line resistance
+     - Decoupling
+     - Master current
+   * - vbload
+     - Diode master of 64 column loads at one array edge
+     - 200 ohm
+     - 100 pF to vss at each array edge
+     - 160 uA from vdda
+   * - vbtail
+     - Diode master of 128 preamplifier tail devices
+     - 200 ohm
+     - 100 pF to vdda at each edge
+     - 192 uA from vdda
+   * - vbgain
+     - Diode master of 128 gain stage sources
+     - 200 ohm
+     - 100 pF to vddd at each edge
+     - 128 uA from vddd
+   * - ramp
+     - A buffer at each array edge, 50 ohm output resistance or less
+     - 110 ohm
+     - none
+     -
+   * - vrd
+     - Pixel reset regulator, 200 ohm
+     -
+     - 20 pF
+     -
+   * - sel, rst_n, tx
+     - Row driver, 2 kohm
+     - 0.5 pF of wire
+     -
+     -
+   * - s1, s2
+     - A buffer in each column, 1 kohm into 50 fF
+     -
+     -
+     -
+
+The line resistance is that of 3.8 mm of 3 um Metal3 at 88 mohm/sq with
+margin for vias, and the columns hang in the middle of each line. The masters'
+currents are shared by the 1280 columns, and the power table counts each
+column's share. A 1:1 master of vbload behind 10 kohm leaves the line
+recovering for about 3 us after the row change, and the dark column then
+makes no signal crossing at ss_hot. Through a 500 ohm ramp buffer a dark
+column reads 1.1 LSB higher when the rest of the row is at full scale (see
+the design notes).
+
+The ``row`` bench runs two lines at every corner: a previous row, then the
+judged row with a dark and a 100 mV column. It runs three cases, a full-scale
+previous row with the rest of the judged row dark, a dark previous row with
+the rest dark, and a dark previous row with the rest at full scale. The row
+change is the dark column's unquantised code after a full-scale row less its
+code after a dark row, and the streak is its code with the rest at full scale
+less its code with the rest dark. Both are goals of 0.25 LSB at most. The
+other line benches run one line from the state that a dark previous row
+leaves (column lines near 0 V, held nodes at a dark column's levels, bias
+lines settled), which the row change figure shows to be enough. The
+figures are from ``signoff sim signoff/boncolumn.toml row --corner CORNER
+--samples 0`` on 2026-12-23, on the extraction of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - Dark column after a full-scale row, unquantised (LSB)
+     - 2.448
+     - 1.969
+     - 2.422
+     - 1.942
+   * - Dark column after a dark row, rest dark (LSB)
+     - 2.449
+     - 1.970
+     - 2.422
+     - 1.943
+   * - Dark column with the rest at full scale (LSB)
+     - 2.513
+     - 1.895
+     - 2.518
+     - 1.912
+   * - Row change (goal at most 0.25 LSB)
+     - 0.001
+     - 0.001
+     - 0.000
+     - 0.001
+   * - Streak (goal at most 0.25 LSB)
+     - 0.064
+     - 0.075
+     - 0.096
+     - 0.031
+   * - Dark code, worst case (at most 3 LSB)
+     - 3
+     - 2
+     - 3
+     - 2
+   * - 100 mV step code error, worst case (within 2%)
+     - +0.18%
+     - +0.20%
+     - +0.39%
+     - -0.46%
+
 Electrical characteristics
 --------------------------
 
 The analog figures come from ``signoff sim signoff/boncolumn.toml BENCH
 --corner CORNER --samples 0`` of the named bench on 2026-12-23, on the
 extraction of the drawn core unless the source column says otherwise, and the
-model's from the ``model`` bench in the same way. The corners are tt (3.3 V,
+model's from the ``model`` bench in the same way. The conversion figures are
+taken in the row, with the rest of the row dark in ``conversion`` and at full
+scale in ``full_scale``. The corners are tt (3.3 V,
 1.2 V, 27 C), ss_hot (3.135 V, 1.08 V, 125 C), ss_cold (3.135 V, 1.08 V,
 -40 C) and ff_hot (3.465 V, 1.32 V, 125 C), with the kit's worst-case
 passives at the slow corners and best-case at the fast one.
@@ -179,57 +310,57 @@ passives at the slow corners and best-case at the fast one.
      - extracted core
      - 3
      - 2
-     - 3
+     - 2
      - 2
      - ``conversion``
    * - Dark code before quantisation, black level (goal at least 1.0 LSB)
      - extracted core
-     - 2.33
-     - 1.95
-     - 2.30
-     - 1.84
+     - 2.45
+     - 1.97
+     - 2.42
+     - 1.94
      - ``conversion``
    * - 100 mV step: code error against the measured step (within 2%)
      - extracted core
-     - +0.20%
-     - +0.36%
-     - +0.51%
-     - +0.01%
+     - +0.17%
+     - +0.27%
+     - +0.37%
+     - -0.34%
      - ``conversion``
    * - 480 mV step: code error (goal within 2%)
      - extracted core
-     - -0.12%
-     - +0.05%
-     - +0.08%
-     - -0.43%
+     - -0.19%
+     - +0.03%
+     - +0.11%
+     - -0.45%
      - ``full_scale``
    * - INL over all 1024 codes, column-referred (at most 1 LSB)
      - model
      - 0.13
      - 0.17
-     - 0.12
-     - 0.16
+     - 0.13
+     - 0.17
      - ``model``
    * - Model against transistors, 100 mV step code (at most 4 LSB)
      - model, extracted core
      - 0
+     - 2
      - 1
      - 1
-     - 0
      - ``model``
    * - Model against transistors, 480 mV step code (goal at most 4 LSB)
      - model, extracted core
      - 0
-     - 0
      - 1
-     - 0
+     - 1
+     - 1
      - ``model``
    * - Auto-zero settling to 0.25 LSB (at most 1 us)
      - extracted core
-     - 0.565
-     - 0.620
+     - 0.563
+     - 0.617
      - 0.566
-     - 0.569
+     - 0.565
      - ``autozero``
    * - Auto-zero loop phase margin (at least 60 deg)
      - extracted core
@@ -254,28 +385,28 @@ passives at the slow corners and best-case at the fast one.
      - ``noise``
    * - Reset crossing in its 64-clock window, clocks
      - extracted core
-     - 30.2
      - 31.1
-     - 28.2
-     - 33.1
+     - 31.1
+     - 29.0
+     - 33.8
      - ``conversion``
    * - FD droop between the crossings (goal at most 0.5 LSB)
      - extracted core
-     - 0.02
+     - 0.00
      - 0.31
-     - 0.02
-     - 0.41
+     - 0.00
+     - 0.40
      - ``conversion``
    * - FD peak below vdda during the transfer (at least 0.3 V)
      - extracted core
      - 0.39
+     - 0.40
      - 0.41
-     - 0.41
-     - 0.37
+     - 0.36
      - ``conversion``
    * - Column power, full-scale line (at most 30 uW)
      - extracted core
-     - 23.2
+     - 24.8
      -
      -
      -
@@ -369,9 +500,9 @@ Power
 
 .. image:: power_breakdown.png
 
-One full-scale line at tt draws 23.2 uW, against the specification's 30 uW,
+One full-scale line at tt draws 24.8 uW, against the specification's 30 uW,
 with the column logic as its synthesised gate netlist on the kit's cell
-transistors (``signoff sim signoff/boncolumn.toml power --corner tt --samples
+transistors and the rest of the row at full scale as well (``signoff sim signoff/boncolumn.toml power --corner tt --samples
 0`` on 2026-12-23, made into the plot by ``python3 scripts/plot_power.py``
 from that run's ``spec/values.csv``).
 
@@ -390,16 +521,19 @@ from that run's ``spec/values.csv``).
      - 4.96
    * - Gain stage (1.0 uA)
      - vddd
-     - 1.04
+     - 1.12
    * - Column logic, clock-gated
      - vddd
-     - 7.88
+     - 8.38
    * - Clock and global count pins that the column loads
      - vddd
-     - 1.87
+     - 1.81
+   * - Share of the bias masters, their current over 1280 columns
+     - vdda, vddd
+     - 1.03
    * - Column
      -
-     - 23.21
+     - 24.76
 
 The pins are charged from the drivers of the clock and count bus on their
 rising edges, and that charge is counted against the column. At most two
@@ -490,9 +624,10 @@ Not met
 Every binding row of the specification is met at every corner in the runs
 above. The following are met without margin, or are not covered.
 
-- The dark code reads 3 LSB at tt and ss_cold, the specification's limit.
-  Its unquantised value is 2.30 to 2.33 LSB there, the pedestal of 2 plus
-  0.3 LSB of offset, and the rounding of the two crossings carries it to 3.
+- The dark code reads 3 LSB at tt, the specification's limit, and at
+  ss_cold with the rest of the row at full scale. Its unquantised value is
+  2.42 to 2.52 LSB there, the pedestal of 2 plus about 0.45 LSB of offset,
+  and the rounding of the two crossings carries it to 3.
 - The flow's worst setup slack reads 0.000 ns because OpenSTA reports a
   borrowing latch input at zero slack. The next worst setup path has
   3.86 ns.
@@ -501,11 +636,16 @@ above. The following are met without margin, or are not covered.
 - The one-pole fit of the comparator to the step runs gives a ramp-crossing
   delay 15 to 18 ns longer than the ramp runs' own. The conversion uses the
   ramp runs, so the fit is a check only.
-- The power line runs under trapezoidal integration damped by xmu of 0.4.
+- The power line runs under trapezoidal integration damped by xmu of 0.2.
   Under plain trapezoidal integration it stopped with a time step too small
-  at 14.5 us after the bulk change, and gear integration at reltol 1e-3
-  stops within the reset window. The power was not run at corners other
-  than tt.
+  at 14.5 us after the bulk change, and with the rest of the row xmu of 0.4
+  and gear integration at reltol 1e-3 stop at the reset crossing. The power
+  was not run at corners other than tt.
+- The bias network, the ramp drive and the row lines are bench models of what
+  the chip must build, stated in Integration in the row. The supplies, the
+  clock and the global count reach the columns from ideal sources, and the
+  rest of the row carries no logic, so supply bounce and clock loading across
+  the row are not covered.
 - The model starts from the column step between the two crossings, so the
   pixel's FD droop (0.41 LSB at most between the crossings of a dark line,
   ``conversion``) is part of its input and not of the model.

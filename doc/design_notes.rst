@@ -258,9 +258,10 @@ Streak through the ramp
    (``conversion``, tt). Runs that gave the rest a line of its own, one at a
    time, showed the cause: a separate ramp brought the difference to 0.20 LSB,
    while separate vbload, vbtail or vbgain lines left it at 0.8 to 1.2 LSB.
-   The 1280 comparator inputs kick the ramp as each held node nears it, so a
-   bright rest of the row, whose held nodes are far below the ramp at the dark
-   column's signal crossing, changes what the ramp does there. With a 50 ohm
+   The ramp's load depends on where each held node lies against it, so a
+   bright rest of the row, whose held nodes lie far below the ramp at the dark
+   column's signal crossing, is likely to change the ramp's lag there. The
+   waveforms were not taken apart further. With a 50 ohm
    buffer at each array edge and the line's 110 ohm the difference is
    0.06 LSB, and with 10 ohm it was 0.15 LSB (both tt, 1:32 bias masters).
    The ramp generator must therefore drive the row from both edges at 50 ohm
@@ -268,21 +269,34 @@ Streak through the ramp
 
 Tail bias line
    The 1280 preamplifier tails follow the input common mode, and their drains
-   kick vbtail through the ramps. With a 1:32 master and 20 pF at each edge the
-   dark column read 0.5 LSB higher than a column alone, in both images
-   (``conversion``, tt). The tail and gain stage masters are now 128 column
-   devices each, with 100 pF at each edge, which brings the dark column back
-   within 0.05 LSB of a column alone.
+   kick vbtail through the ramps. With a 1:32 master and 20 pF at each edge
+   the dark column read 2.87 LSB against 2.28 LSB with a 1:128 master and
+   100 pF, in both images alike (``conversion``, tt, 50 ohm ramp buffers). A
+   column alone had read 2.33 LSB. The tail and gain stage masters are now 128
+   column devices each with 100 pF at each edge, and the column-load master 64
+   loads with 100 pF, and the dark column reads 2.45 LSB in the row
+   (``conversion``, tt).
 
 Line run time
-   The rest of the row doubled the work of every line run, and the dark
-   bench's run grew from under 30 s to 48 s (tt). The clock reached the logic
+   With the rest of the row, a dark run took 48 s (tt), against the 30 s that
+   120 such runs a CI run can afford. The clock reached the logic
    bridge through 200 ohm into 10 fF, a time constant of 2 ps that set the
    time step at every clock edge. The bridge draws no current, so the clock
    now drives it directly, and the power deck, whose clock meets transistor
    pins, keeps its driver at the pin. The rest's synchroniser flip-flop, 25
    transistors that only load its cmp, is now its D pin's Liberty capacitance.
-   The dark run takes 17 s (tt) and a conversion run 1.4 minutes.
+   A dark run now takes 17 s and a conversion run 1.4 minutes (tt, each run
+   alone through ``signoff sim``).
+
+Power bench in the row
+   With the rest of the row, the power line stopped with a time step too
+   small at the reset crossing (1.86 to 1.97 us, trouble at the s2 node),
+   under trapezoidal integration damped by xmu 0.4 with and without KLU, and
+   under gear at reltol 1e-3 (``power``, tt, runs to 2.6 us). Damping by xmu
+   0.2 ran past it, and the whole line then ran. That line latched 842, about
+   420 mV, since its fixed charge of 7000 electrons was older than the
+   photodiode model's present share. The power line now takes the full-scale
+   charge of the other line benches.
 
 Column logic
 ------------
@@ -338,7 +352,9 @@ and 1.08 V), and passives against transistors (ss devices with bcs
 resistors and capacitors at 125 C and 3.135 V, ff devices with wcs at -40 C
 and 3.465 V). The corners are in ``signoff/crossings/crossings.toml`` and
 the runs are made by ``make crossings``. The table is from the run of
-2026-12-23, after the input pair's bulk moved to vdda. Every row met.
+2026-12-23 with the rest of the row in the line benches. Every row met. The
+run before the row, after the input pair's bulk moved to vdda, also met
+every row.
 
 .. list-table::
    :header-rows: 1
@@ -355,43 +371,47 @@ the runs are made by ``make crossings``. The table is from the run of
      - 0.388
    * - FD droop, LSB (``fd_droop``)
      - 0.01
-     - 0.42
-     - 0.33
-     - 0.01
+     - 0.40
+     - 0.30
+     - 0.00
    * - Auto-zero settling, us (``autozero``)
      - 0.566
-     - 0.569
-     - 0.576
-     - 0.562
+     - 0.564
+     - 0.572
+     - 0.560
    * - Phase margin, deg (``stability``)
      - 87.0
      - 86.2
      - 86.8
      - 86.8
    * - Dark code, unquantised (``conversion``)
-     - 3 (2.30)
-     - 2 (1.75)
-     - 2 (2.12)
-     - 2 (2.17)
+     - 2 (2.42)
+     - 2 (1.86)
+     - 2 (2.13)
+     - 3 (2.34)
    * - Step, mV, and its code error (``conversion``)
-     - 99.99, +0.51%
-     - 113.0, -0.42%
-     - 111.4, -0.33%
-     - 91.2, +0.30%
+     - 100.1, +0.37%
+     - 113.0, +0.04%
+     - 111.3, -0.26%
+     - 91.3, +0.81%
    * - Full-scale step, mV, and its code error (``full_scale``)
-     - 472.6, +0.08%
-     - 485.4, -0.50%
-     - 476.6, -0.65%
-     - 435.3, +0.15%
+     - 473.0, +0.11%
+     - 485.5, -0.51%
+     - 477.0, -0.63%
+     - 435.7, +0.29%
    * - INL, LSB, and the model against the 100 mV step, LSB (``model``)
-     - 0.12, 1
+     - 0.13, 1
      - 0.18, 0
-     - 0.20, 0
-     - 0.10, 0
+     - 0.19, 0
+     - 0.10, 1
 
 At ff_hot_low and ss_bcs the full-scale bench's charge, which follows only
 the temperature and supply, gave 527 and 516 mV, past the range, and read
 -3.1% and -1.0%. Those two were run again with 7300 electrons in place of
 7930 (``--at full_electrons=7300``), which the table gives. The step of the
 conversion bench is outside its 100 mV +-10% at ff_hot_low and ss_bcs for
-the same reason, and its code error is still within 0.5%.
+the same reason, and its code error is still within 0.3%. The ``row`` bench
+ran at the same four corners (``signoff sim signoff/crossings/crossings.toml
+row``): the row change is 0.001 LSB at most, the streak 0.043 to 0.096 LSB,
+the dark code 3 at most and the step's code error within 0.85%, with no flag
+errors.

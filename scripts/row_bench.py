@@ -1,8 +1,8 @@
 """Row bench: the judged row after a full-scale and after a dark row, with the rest of the row dark and at full scale."""
 
+import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,8 +19,10 @@ CASES = {
     "after_dark": (DARK, DARK),
     "rest_full": (DARK, FULL),
 }
+CROSSINGS = ("t_reset_dark", "t_signal_dark", "t_reset_step", "t_signal_step")
 FIELDS = ("held_state_mv", "dark_code", "step_code", "dark_flags", "step_flags",
-          "dark_exact", "step", "reset_count", "vbload_drift_uv")
+          "dark_exact", "step", "reset_count", "vbload_drift_uv", *CROSSINGS)
+LINE = 17.36e-6
 PEDESTAL = 2
 LSB = 0.5e-3
 
@@ -40,11 +42,17 @@ def read_row_line(text):
                     record[name] = float(value)
                 except ValueError:
                     raise RowError(f"unreadable row record: {line.strip()}") from None
+                if not math.isfinite(record[name]):
+                    raise RowError(f"row record with a value that is not finite: {line.strip()}")
     if "row_line done" not in text:
         raise RowError("the row's lines did not finish")
     missing = [name for name in FIELDS if name not in record]
     if missing:
         raise RowError(f"the row record has no {', '.join(missing)}")
+    # a measure that finds no crossing leaves -1, and the judged row starts one line in
+    late = [name for name in CROSSINGS if record[name] <= LINE]
+    if late:
+        raise RowError(f"the judged row has no crossing for {', '.join(late)}")
     if record["step"] <= 0:
         raise RowError("the 100 mV column made no step between its crossings")
     return record
@@ -89,10 +97,8 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    # one ngspice thread a case, each in a folder of its own
-    with ThreadPoolExecutor(max_workers=len(CASES)) as pool:
-        futures = {name: pool.submit(run_case, name, images, header, netlist, folder) for name, images in CASES.items()}
-        records = {name: future.result() for name, future in futures.items()}
+    # one case after another, since sign-off gives each bench run one core
+    records = {name: run_case(name, images, header, netlist, folder) for name, images in CASES.items()}
 
     for name, value in case_figures(records).items():
         print(f"{name} = {value:.6g}")

@@ -90,5 +90,6 @@ let vbload_drift_uv = (vbload_signal - vbload_reset) * 1e6
 
 echo "row_line held_state_mv=$&held_state_mv dark_code=$&code_dark step_code=$&code_step dark_flags=$&flag_errors_dark step_flags=$&flag_errors_step"
 echo "row_line dark_exact=$&exact_dark step=$&step reset_count=$&reset_count vbload_drift_uv=$&vbload_drift_uv"
+echo "row_line t_reset_dark=$&t_reset_dark t_signal_dark=$&t_signal_dark t_reset_step=$&t_reset_step t_signal_step=$&t_signal_step"
 echo "row_line done"
 .endc

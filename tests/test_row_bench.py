@@ -1,0 +1,67 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import row_bench  # noqa: E402
+
+
+def record(dark_exact=2.4, dark_code=2, step_code=202, step=0.1, dark_flags=0, step_flags=0):
+    return (f"row_line held_state_mv=1e-10 dark_code={dark_code} step_code={step_code} "
+            f"dark_flags={dark_flags} step_flags={step_flags}\n"
+            f"row_line dark_exact={dark_exact} step={step} reset_count=31.1 vbload_drift_uv=-90\n"
+            "row_line t_reset_dark=1.9e-5 t_signal_dark=2.1e-5 t_reset_step=1.9e-5 t_signal_step=2.3e-5\n"
+            "row_line done\n")
+
+
+def records(**cases):
+    texts = {"after_full": record(), "after_dark": record(), "rest_full": record()}
+    texts.update(cases)
+    return {name: row_bench.read_row_line(text) for name, text in texts.items()}
+
+
+def test_known_row_change_and_streak():
+    figures = row_bench.case_figures(records(after_full=record(dark_exact=2.5), rest_full=record(dark_exact=2.1)))
+    assert figures["row_change_lsb"] == pytest.approx(0.1)
+    assert figures["streak_lsb"] == pytest.approx(0.3)
+    assert figures["black_level_lsb"] == pytest.approx(2.1)
+
+
+def test_step_error_of_a_known_code():
+    # 202 less the pedestal is 200 LSB, exactly 100 mV; 206 reads 2% high
+    figures = row_bench.case_figures(records(rest_full=record(step_code=206)))
+    assert figures["after_dark_step_error_pct"] == pytest.approx(0.0)
+    assert figures["rest_full_step_error_pct"] == pytest.approx(2.0)
+    assert figures["step_error_pct"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("first, second", [(196, 203), (203, 196)])
+def test_worst_step_error_in_both_orders(first, second):
+    figures = row_bench.case_figures(records(after_full=record(step_code=first), rest_full=record(step_code=second)))
+    assert figures["step_error_pct"] == pytest.approx(-3.0)
+
+
+@pytest.mark.parametrize("first, second", [(1, 4), (4, 1)])
+def test_worst_dark_code_in_both_orders(first, second):
+    figures = row_bench.case_figures(records(after_full=record(dark_code=first), rest_full=record(dark_code=second)))
+    assert figures["dark_code"] == 4
+
+
+def test_flag_errors_add_up():
+    figures = row_bench.case_figures(records(after_dark=record(dark_flags=1), rest_full=record(step_flags=2)))
+    assert figures["flag_errors"] == 3
+
+
+@pytest.mark.parametrize("text", [
+    record().replace("row_line done\n", ""),
+    record().replace(" step=0.1", ""),
+    record().replace("dark_exact=2.4", "dark_exact=nan-ish"),
+    record(step=-0.001),
+    record().replace("dark_exact=2.4", "dark_exact=nan"),
+    record().replace("t_signal_dark=2.1e-5", "t_signal_dark=-1"),
+    "",
+])
+def test_broken_records_fail(text):
+    with pytest.raises(row_bench.RowError):
+        row_bench.read_row_line(text)
