@@ -413,10 +413,12 @@ passives at the slow corners and best-case at the fast one.
      - ``power``
 
 The dark code's sigma over 30 fixed-seed mismatch samples of the extracted
-core, taken on the unquantised code, is 0.034 LSB at tt and ss_cold, 0.030
-at ss_hot and 0.026 at ff_hot (limit 0.7 LSB, ``dark`` in the CI run), and
+core, taken on the unquantised code in the row, is 0.047 LSB at tt, 0.055 at
+ss_hot, 0.042 at ss_cold and 0.048 at ff_hot (limit 0.7 LSB, ``dark`` in the
+whole ``signoff run`` of ``.ci/run`` on a clean clone on 2026-12-23), and
 sqrt(sigma^2 + 1/4), which adds the rounding of the two crossings, is
-0.501 LSB (goal 0.7 LSB).
+0.503 LSB (goal 0.7 LSB). The rest of the row takes one mismatch draw for all
+its 1279 columns, which the sigma includes.
 
 Transfer curve and linearity
 ----------------------------
@@ -649,5 +651,5 @@ above. The following are met without margin, or are not covered.
 - The model starts from the column step between the two crossings, so the
   pixel's FD droop (0.41 LSB at most between the crossings of a dark line,
   ``conversion``) is part of its input and not of the model.
-- The dark-code sigma was run with 30 samples at ff_hot by hand and at every
-  corner in CI. No mismatch run of the model was made.
+- The dark-code sigma was run with 30 samples at every corner in CI. No
+  mismatch run of the model or of the row bench was made.

@@ -230,10 +230,12 @@ The row
 
 Column-load bias line at the row change
    Between rows every column line falls to about 0 V and each load enters
-   deep triode. With the other 1279 columns on vbload, a 1:1 master behind
-   10 kohm and about 10 pF (the first bench's network), the row change left
-   the dark column with no signal crossing (``conversion``, ss_hot, run with
-   the rest of the row and that network set by ``--at``). The master is now
+   deep triode. With the other 1279 columns on every shared line and the
+   first bench's network (1:1 masters, vbload behind 10 kohm on about 10 pF,
+   a 500 ohm ramp buffer), the dark column made no signal crossing at any of
+   the four corners, with the rest of the row dark or at full scale, and the
+   100 mV column read 116 to 146 with its reset crossing at 16.5 to
+   19.0 clocks (``conversion`` with that network set by ``--at``). The master is now
    64 loads in parallel, with 100 pF at each array edge, so the line settles
    in tens of nanoseconds. The row bench puts the dark column's code after a
    full-scale row within 0.001 LSB of its code after a dark row at every

@@ -24,7 +24,7 @@ The core (C_H, both switches, the preamplifier and the gain stage) is drawn in M
 |---|---|---|---|---|---|
 | Dark code, in the row | at most 3 LSB | 3 | 3 (tt) | extracted core | conversion |
 | 100 mV step code against the measured step, in the row | within 2% | +0.17% | +0.37% (ss_cold) | extracted core | conversion |
-| Dark-code sigma, 30 samples | at most 0.7 LSB | 0.034 | 0.034 (tt, ss_cold) | extracted core | dark |
+| Dark-code sigma, 30 samples, in the row | at most 0.7 LSB | 0.047 | 0.055 (ss_hot) | extracted core | dark |
 | Auto-zero settling to 0.25 LSB | at most 1.0 us | 0.563 | 0.617 (ss_hot) | extracted core | autozero |
 | Auto-zero loop phase margin | at least 60 deg | 87.0 | 86.4 (ff_hot) | extracted core | stability |
 | Temporal noise at 125 C, estimate | at most 0.8 LSB | 0.56 | 0.58 (ff_hot) | schematic | noise |
