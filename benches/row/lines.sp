@@ -82,8 +82,7 @@ let step = col_reset_step - col_signal_step
 let exact_dark = pedestal + ((t_signal_dark - t_reset_dark) - 1.85u) / 10n
 let reset_count = (t_reset_dark - line - 1.5u) / 10n - v(dshift)[0]
 
-* bias lines where the judged row starts and at the dark column's crossings
-meas tran vbload_start find v(vbload) at=$&line
+* column-load bias line at the dark column's crossings
 meas tran vbload_reset find v(vbload) at=$&t_reset_dark
 meas tran vbload_signal find v(vbload) at=$&t_signal_dark
 let vbload_drift_uv = (vbload_signal - vbload_reset) * 1e6
