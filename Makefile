@@ -12,7 +12,7 @@ COSIM_BUILD := build/cosim
 IVERILOG := iverilog -g2012 -Wall
 
 .PHONY: all logic logic-bench cosim cosim-smoke stimulus convert signoff test crossings layout \
-	flow flow-bench model-record
+	flow flow-bench model-record power-whole
 
 all: logic flow cosim stimulus layout
 
@@ -33,7 +33,8 @@ $(LOGIC_BUILD)/column_logic.sp: $(LOGIC_BUILD)/column_logic.json scripts/logic_s
 FLOW_HOME ?= /opt/orfs/flow
 FLOW_BUILD := build/flow
 FLOW_RESULTS := $(FLOW_BUILD)/results/ihp-sg13g2/column_logic/base
-FLOW_FINAL := $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.v
+FLOW_SPEF := $(FLOW_RESULTS)/6_final.spef
+FLOW_FINAL := $(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/6_final.v $(FLOW_SPEF)
 FLOW_SOURCES := flow/config.mk flow/constraint.sdc flow/plain_names.tcl flow/make_tracks.tcl \
 	flow/fastroute.tcl flow/post_cts.tcl flow/fill.tcl
 
@@ -45,7 +46,7 @@ $(FLOW_FINAL) &: $(LOGIC_BUILD)/column_logic.v $(FLOW_SOURCES)
 	@$(MAKE) -j1 --no-print-directory -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(abspath flow/config.mk) \
 		WORK_HOME=$(abspath $(FLOW_BUILD)) FLOW_VARIANT=base finish > $(FLOW_BUILD)/flow.log 2>&1 \
 		|| { tail -30 $(FLOW_BUILD)/flow.log; exit 1; }
-	@test -s $(FLOW_RESULTS)/6_final.odb && test -s $(FLOW_RESULTS)/6_final.v
+	@test -s $(FLOW_RESULTS)/6_final.odb && test -s $(FLOW_RESULTS)/6_final.v && test -s $(FLOW_SPEF)
 
 # slack at the slow and fast corners with parasitics extracted afresh, an SDF for
 # each, and the routing and antenna violations
@@ -62,7 +63,24 @@ flow_sta = mkdir -p $(1) && FLOW_RESULTS=$(FLOW_RESULTS) FLOW_OUT=$(1) \
 $(FLOW_SDF) $(FLOW_SAMPLE_DELAY) &: $(FLOW_FINAL) flow/sta.tcl flow/constraint.sdc
 	@$(call flow_sta,$(FLOW_STA_BUILD))
 
-flow: $(FLOW_FINAL) $(FLOW_SDF) $(FLOW_SAMPLE_DELAY)
+# the routed netlist on the kit's cell transistors, with the same signal ports as the
+# gates, each net's extracted capacitance to ground, and the clock tree's buffers on a
+# supply of their own
+ROUTED_JSON := $(LOGIC_BUILD)/column_logic_routed.json
+ROUTED_SPICE := $(LOGIC_BUILD)/column_logic_routed.sp
+
+$(ROUTED_JSON): $(FLOW_FINAL)
+	@mkdir -p $(LOGIC_BUILD)
+	TMPDIR=/tmp yosys -q -p "read_liberty -lib $(LIBERTY); read_verilog $(FLOW_RESULTS)/6_final.v; \
+		hierarchy -check -top column_logic; write_json $@"
+
+$(ROUTED_SPICE): $(ROUTED_JSON) $(LOGIC_BUILD)/column_logic.sp scripts/logic_spice.py
+	$(PYTHON) scripts/logic_spice.py $(ROUTED_JSON) $(CELL_SPICE) --top column_logic \
+		--subckt column_logic_routed --spef $(FLOW_SPEF) \
+		--ports-of $(LOGIC_BUILD)/column_logic.sp column_logic_gates \
+		--clock-cells '(clkbuf|clkload|delaybuf)_' -o $@
+
+flow: $(FLOW_FINAL) $(FLOW_SDF) $(FLOW_SAMPLE_DELAY) $(ROUTED_SPICE)
 
 # The flow bench times the design into a folder of its own, so that it never
 # rewrites the delays that the logic bench may be reading at the same time.
@@ -162,6 +180,11 @@ test:
 model-record: all
 	@$(PYTHON) scripts/model_record.py > build/model_record.log 2>&1; status=$$?; \
 		cat build/model_record.log; exit $$status
+
+# the power line in one transistor run, the reference for the power bench's two parts,
+# outside CI
+power-whole: all
+	signoff sim signoff/records/records.toml power_whole --corner tt --samples 0 --out build/records/power_whole
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs

@@ -1,6 +1,7 @@
 noise: follower, column load and comparator chain through the CDS filter, plus kTC on C_H
 
 .include ramp_settings.sp
+.include line_timing.sp
 .include pixel_bias.sp
 .include core_bias.sp
 .include photodiode.sp
@@ -24,8 +25,12 @@ vtx tx 0 0
 vs1 s1 0 {vdd}
 vs2 s2 0 0
 
-* FD floats in use. a noiseless 1 Tohm sets its DC level and adds nothing.
-rfd_level vrd fd 1e12 noisy=0
+* FD floats in use. a noiseless 1 Tohm sets its DC level and adds nothing. FD sits at
+* its reset level for the dark pixel and 0.6 V lower after a full-scale transfer, where
+* its junctions leak more.
+vfd_level fd_level 0 {vdd-0.6}
+rfd_level fd_level fd 1e12 noisy=0
+.csparam fd_full_scale={vdd-1.2}
 
 xdiode pd 0 photodiode electrons=0
 xpixel vdda vrd rst_n tx sel pd fd pixel_out 0 pixel
@@ -40,43 +45,54 @@ xgain out cmp vbgain vddd 0 gain_stage
 xwires top bottom out cmp 0 core_wires
 lhold out top 1e12
 
-* ramp at V_AZ through the ramp buffer's resistance
+* ramp at V_AZ through the buffers and line of both array edges
 vramp ramp_drive 0 dc {v_az} ac 1
-rramp ramp_drive ramp 500
+rramp ramp_drive ramp {(ramp_buffer_r + ramp_line_r/2)/2}
+
+.csparam g_net={g_net}
 
 .control
-noise v(out) vramp dec 40 10 10g
-setplot noise1
-let f = frequency
-let out_psd = onoise_spectrum^2
-let gain = onoise_spectrum / inoise_spectrum
-* 1 kHz, two decades into the sweep
-let gain_low = gain[80]
-
-* net gain from the column to the decision, as the ramp settings take it
-let g_net = 0.983
-
-* CDS: the two decisions difference the noise with |2 sin(pi f T)|^2. The read noise
-* is taken at the dark crossing interval, and a full-scale line's is printed beside it.
-let cds = 4 * sin(pi * f * 1.85u)^2
-let shaped_total = integ(out_psd * cds)
-let chain_dark = sqrt(shaped_total[length(shaped_total) - 1]) / gain_low / g_net * 1e6
-let cds = 4 * sin(pi * f * 11.45u)^2
-let shaped_total = integ(out_psd * cds)
-let chain_full_scale = sqrt(shaped_total[length(shaped_total) - 1]) / gain_low / g_net * 1e6
 
 * kTC of C_H at this run's temperature
 let kelvin = $temp + 273.15
 let ktc_uv = sqrt(1.380649e-23 * kelvin / 250f) * 1e6
-let noise_lsb = sqrt(chain_dark^2 + ktc_uv^2) / 500
-let full_scale_lsb = sqrt(chain_full_scale^2 + ktc_uv^2) / 500
+
+* decision intervals. the two ramps start at v_top 1.85 us apart, and code 1023 lies
+* 1021 clocks above the pedestal of 2.
+let interval_dark = 3.35u - 1.50u
+let interval_full_scale = interval_dark + (1023 - 2) * 10n
 
 echo "noise is an estimate from .noise of the schematic, with estimated wire loads on the core, plus kTC on C_H, not a transient noise run"
-echo "chain_uv = $&chain_dark"
-echo "chain_full_scale_uv = $&chain_full_scale"
 echo "ktc_uv = $&ktc_uv"
+echo "g_net = $&g_net"
+let interval_us = interval_full_scale * 1e6
+echo "interval_full_scale_us = $&interval_us"
+
+* dark pixel. CDS differences the noise of the two decisions with |2 sin(pi f T)|^2.
+noise v(out) vramp dec 40 10 10g
+setplot noise1
+let out_psd = onoise_spectrum^2
+* gain at 1 kHz, two decades into the sweep
+let gain_low = onoise_spectrum[80] / inoise_spectrum[80]
+let cds = 4 * sin(pi * frequency * interval_dark)^2
+let shaped_total = integ(out_psd * cds)
+let chain_dark = sqrt(shaped_total[length(shaped_total) - 1]) / gain_low / g_net * 1e6
+let noise_lsb = sqrt(chain_dark^2 + ktc_uv^2) / 500
+echo "chain_uv = $&chain_dark"
 echo "preamp_gain = $&gain_low"
 echo "noise_lsb = $&noise_lsb"
+
+* full-scale pixel, FD at its full-scale level
+alter vfd_level dc = $&fd_full_scale
+noise v(out) vramp dec 40 10 10g
+setplot noise3
+let out_psd = onoise_spectrum^2
+let gain_low = onoise_spectrum[80] / inoise_spectrum[80]
+let cds = 4 * sin(pi * frequency * interval_full_scale)^2
+let shaped_total = integ(out_psd * cds)
+let chain_full_scale = sqrt(shaped_total[length(shaped_total) - 1]) / gain_low / g_net * 1e6
+let full_scale_lsb = sqrt(chain_full_scale^2 + ktc_uv^2) / 500
+echo "chain_full_scale_uv = $&chain_full_scale"
 echo "noise_full_scale_lsb = $&full_scale_lsb"
 .endc
 .end

@@ -4,7 +4,7 @@
 * the part of the ramp that is not fed through the input pair into the held node while
 * the ramp is above it. their ratio is the net gain g_net from the column to the decision.
 * d_shift is the reset crossing's systematic delay in clocks.
-.param v_az=0.8 hold_coupling=0.959 ramp_share=0.987 d_shift=15
+.param v_az=0.8 hold_coupling=0.950 ramp_share=0.987 d_shift=15
 .param g_net={hold_coupling/ramp_share}
 .param lsb_step={g_net*0.5m}
 .param v_top={v_az+31*lsb_step}

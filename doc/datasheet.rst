@@ -104,8 +104,9 @@ Line timing
 -----------
 
 A line is 1736 clocks of 10 ns. The ramp settings G and d are taken once at
-the typical corner from the extracted core: G = 0.972 (a coupling of 0.959
-into the held node over a ramp share of 0.987) and d = 15 clocks.
+the typical corner from the extracted core with its shield: G = 0.963 (a
+coupling of 0.950 into the held node over a ramp share of 0.987) and
+d = 15 clocks (``model`` and ``conversion`` at tt).
 
 .. list-table::
    :header-rows: 1
@@ -548,12 +549,34 @@ Noise
 The temporal noise is an estimate. ngspice devices are silent in a transient
 run and ngspice has no periodic noise analysis, so ``.noise`` of the
 follower, the column load and the comparator chain is taken at the operating
-point of a conversion, shaped by the CDS filter over the dark line's 1.85 us
-between the two decisions, and kTC of C_H (148 uV at 125 C) is added, which
-the digital CDS would in fact cancel. The read noise of a dark pixel is 0.54
-to 0.58 LSB at 125 C. A full-scale line, whose decisions lie 11.45 us apart,
-reads 0.83 LSB at tt, where the follower's 1/f noise is less suppressed. The
-stretch goal of 0.6 LSB is met by the read noise.
+point of a conversion, shaped by the CDS filter of the two decisions, and
+kTC of C_H (148 uV at 125 C) is added, which the digital CDS would in fact
+cancel. The net gain G comes from the ramp settings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - At 125 C, LSB (``noise``)
+     - tt
+     - ss_hot
+     - ff_hot
+   * - Read noise of a dark pixel, decisions 1.85 us apart (limit 0.8, stretch 0.6)
+     - 0.571
+     - 0.546
+     - 0.590
+   * - Full-scale pixel, decisions 12.06 us apart, FD at its full-scale level (goal 0.8)
+     - 0.975
+     - 0.913
+     - 1.039
+
+The figures are from ``signoff sim signoff/boncolumn.toml noise --corner
+CORNER`` at each corner on 2026-12-23. The full-scale figure misses the
+project's goal of 0.8 LSB. Most of it is
+the shot noise of FD's junction leakage, which integrates on FD between the
+two decisions and which the CDS does not remove, so it grows with the
+interval and with the temperature. The design notes (Noise) give the
+breakdown by device and three attempts.
 
 Column logic timing
 -------------------
@@ -578,17 +601,24 @@ code latch is timed as a latch.
      - 0.000
      - 0.000
    * - Hold slack, ns (at least 0)
-     - 0.283
-     - 0.120
-     - 0.120
+     - 0.307
+     - 0.129
+     - 0.129
+   * - Cells on the free-running clk net (at most 2)
+     -
+     -
+     - 2
    * - Routing and antenna violations (none)
      -
      -
      - 0
 
 OpenSTA reports the code latch's inputs at zero setup slack because the latch
-borrows time from its opening edge. At slow it borrows 1.81 ns of the 4.76 ns
-it may, and the next worst setup path has 3.86 ns. The logic testbench passes
+borrows time from its opening edge. At slow it borrows 2.24 ns of the 4.73 ns
+it may, and the next worst setup path has 3.88 ns. The clock tree is built on
+the code latch's gated clock alone, with no latency balancing, so the clk pin
+drives the synchroniser's and the state clock gates directly and no buffer
+toggles at 100 MHz. The routed logic has 117 cells. The logic testbench passes
 on the RTL, on the gate netlist and on the routed netlist with its delays at
 slow and at fast, with the global count arriving at 0.5 ns and at 3.0 ns.
 
@@ -598,15 +628,28 @@ Layout
 .. image:: core_layout.png
 
 The core is drawn by ``layout/core.tcl`` in Magic from the kit's device
-generators and measures 12.0 um by 20.2 um, one column slice. C_H lies on the
+generators and measures 12.0 um by 20.45 um, one column slice. C_H lies on the
 top metals with its top plate on the held node, and its Metal5 bottom plate
 shields the held node from the devices beneath. The input pair is
 interdigitated with a dummy at each end, in one n-well with the tail on
 vdda. The core passes the kit's KLayout DRC and an LVS match in netgen
-(``signoff run signoff/core.toml``). Its extraction carries 56.8 fF of
-wiring, 4.7 fF of it on the held node (the netlist of the ``model`` run at
-tt). The plot was made by ``$PYTHON_EXE
-scripts/plot_core_layout.py`` after ``make layout``.
+(``signoff run signoff/core.toml``). Its extraction carries 60.1 fF of
+wiring, 7.1 fF of it on the held node, 2.45 fF of that to the shield. The
+plot was made by ``$PYTHON_EXE scripts/plot_core_layout.py`` after ``make
+layout``.
+
+The held node lies under a TopMetal2 plate on vss that the core draws over
+C_H and the held node's via stack, from 1.0 um to 11.0 um across the slice
+and over the core's whole height, tied to vss inside the slice. C_H's Metal5
+bottom plate shields the held node from below. The plates of neighbouring
+slices stay 2.0 um apart and are never joined, so no row current flows over
+the held node. No chip wire may run over the core on TopMetal2, TopMetal1 or
+Metal5, and the row's supply lines on TopMetal2 run over the column load and
+the logic. Lines along the row may cross the core on Metal4 or below, under
+the bottom plate (0 to 17.7 um from the core's lower edge), and none may run
+over or beside the held node's via stack above it. Since the plate reaches
+the core's upper and lower edges, the blocks above and below keep their
+TopMetal2 at least 2.0 um from those edges.
 
 Reliability notes
 -----------------
@@ -632,9 +675,12 @@ above. The following are met without margin, or are not covered.
   and the rounding of the two crossings carries it to 3.
 - The flow's worst setup slack reads 0.000 ns because OpenSTA reports a
   borrowing latch input at zero slack. The next worst setup path has
-  3.86 ns.
-- A full-scale line's temporal noise, 0.83 LSB at tt, is above 0.8 LSB. The
-  specification's row is taken as the read noise of a dark pixel.
+  3.88 ns.
+- A full-scale pixel's temporal noise, 0.91 to 1.04 LSB at 125 C with FD at
+  its full-scale level, misses the project's goal of 0.8 LSB, since FD's
+  junction leakage integrates over the 12.06 us between its decisions. The
+  specification's row is taken as the read noise of a dark pixel, 0.55 to
+  0.59 LSB.
 - The one-pole fit of the comparator to the step runs gives a ramp-crossing
   delay 15 to 18 ns longer than the ramp runs' own. The conversion uses the
   ramp runs, so the fit is a check only.

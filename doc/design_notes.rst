@@ -67,6 +67,32 @@ Ramp settings after the bulk change
    a share of 0.987, so G = 0.972. The reset crossing sits at 30.2 clocks of
    its window, so d stays at 15.
 
+Shield over the holding capacitor
+   A chip route or strap on TopMetal2 over some columns and not others would
+   add about 0.012 fF/um^2 to their held nodes, a gain spread of up to 0.6%
+   repeating with the strap pitch. The core now draws a TopMetal2 plate on
+   vss over C_H and the held node's via stack, 1.0 um in from each side of
+   the slice (half the TopMetal2 space), and ties it to vss through a stack
+   of its own from S1's substrate tap. The stack's TopMetal1 pad must keep
+   1.64 um from the top plate, so the core grew from 20.2 to 20.45 um. The
+   plate leaves the bottom plate's outer 0.6 um on each side uncovered, which
+   lies on the bottom plate's net and not on the held node. It adds 2.45 fF
+   from the held node to vss, and the core's wiring went from 56.8 to
+   60.1 fF (``signoff run signoff/core.toml``). The ``model`` bench's core
+   runs at tt then gave a coupling of 0.950 and a share of 0.987, so
+   G = 0.963 in place of 0.972, and the model's INL at tt went from 0.134 to
+   0.125 LSB. The reset crossing moved from 31.14 to 31.20 clocks of its
+   window, so d stays at 15, and a 100 mV step reads 205, +0.17%, with a
+   dark code of 3 (``conversion``, tt).
+
+Bench records split by ngspice's notes
+   With the shield in the extraction, the ``model`` bench at tt stopped with
+   56 sweep records where it expects 57. The bench scripts sent ngspice's
+   standard error into the same log as its output, and a note on dynamic
+   gmin stepping landed inside an echoed record. Each run now writes its
+   standard error to a file of its own, and both files are searched for
+   errors.
+
 Pixel
 -----
 
@@ -113,6 +139,138 @@ FD droop at 125 C
    ff with 3.135 V (``fd_droop``), and 0.32 and 0.42 LSB on the whole channel
    (``conversion``), within the 0.5 LSB budget. With the pedestal of 2 the
    dark column's unquantised code is 1.50 LSB or more at every corner.
+
+Noise
+-----
+
+Full-scale noise at 125 C
+   The ``noise`` bench shapes the ``.noise`` spectrum with the CDS filter of a
+   dark pixel's two decisions, 1.85 us apart, where the two ramps start, and
+   of a full-scale pixel's, 12.06 us apart, since code 1023 lies 1021 clocks
+   above the pedestal of 2. The bench had used 11.45 us and the first
+   channel's G of 0.983. It now takes G from the ramp settings and holds FD at
+   its reset level for the dark figure and 0.6 V lower, where a full-scale
+   transfer leaves it, for the full-scale figure. The full-scale figure reads
+   0.97 LSB at tt, 0.91 LSB at ss_hot and 1.04 LSB at ff_hot, against the
+   project's goal of 0.8 LSB, and the dark pixel's read noise 0.55 to
+   0.59 LSB (``noise`` at 125 C). With FD at its reset level the full-scale
+   figure read 0.85, 0.81 and 0.90 LSB.
+
+   Most of the full-scale figure is neither the follower's 1/f noise nor the
+   chain's. FD floats between the two decisions, and the shot noise of the
+   leakage into it, about 0.3 pA from the reset device's p+ drain at 125 C
+   plus the n+ FD island, integrates on FD's 2 fF as a random walk. Its
+   variance grows with the interval, and the CDS does not remove it. The
+   table gives the column-referred contributions before kTC of C_H (148 uV)
+   is added, with FD at its reset level, from a copy of the bench's deck in
+   which ``.noise`` writes each device's contribution.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Source
+        - Dark, tt (uV)
+        - Full scale, tt (uV)
+        - Full scale, ss_hot (uV)
+        - Full scale, ff_hot (uV)
+        - 1/f share, full scale, tt
+      * - FD leakage (reset drain, FD island, off transfer device)
+        - 123
+        - 329
+        - 307
+        - 354
+        - 0
+      * - Pixel follower
+        - 117
+        - 146
+        - 144
+        - 148
+        - 91%
+      * - Select device
+        - 24
+        - 24
+        - 23
+        - 25
+        - 10%
+      * - Column load
+        - 50
+        - 52
+        - 49
+        - 54
+        - 23%
+      * - S1
+        - 27
+        - 26
+        - 24
+        - 27
+        - 0
+      * - Preamplifier input pair
+        - 132
+        - 133
+        - 126
+        - 135
+        - 20%
+      * - Preamplifier mirror
+        - 96
+        - 94
+        - 89
+        - 97
+        - 12%
+      * - Tail, gain stage, bias masters and wires
+        - 17
+        - 17
+        - 16
+        - 18
+        - under 10%
+      * - Chain
+        - 244
+        - 401
+        - 377
+        - 424
+        - 15%
+
+   Over the full-scale interval the leakage holds 66 to 70% of the chain's
+   noise power, 1/f noise 14 to 17%, most of it the follower's, and thermal
+   noise 16 to 17%. At ff_hot the leakage and kTC alone read 0.77 LSB with
+   FD at its reset level, so neither the chain's bandwidth nor a device's
+   area can meet the goal alone. The leakage's noise in electrons is set by
+   its current and the interval, and in the pixel only FD's capacitance, and
+   with it the conversion gain, moves it in LSB. Three attempts were made,
+   each on a copy of the project, and the goal stays unmet and listed in
+   ``signoff/pending``. Attempts 1 and 2 were judged with FD at its reset
+   level, as the bench then held it.
+
+   Attempt 1 made the column load 4 um by 8 um, four times the area at the
+   same W/L and current. The load holds 2% of the noise power, and a fifth of
+   that is 1/f noise. The figure moved by 0.001 LSB at most, to 0.853, 0.810
+   and 0.897 LSB at tt, ss_hot and ff_hot. It was not kept.
+
+   Attempt 2 narrowed the chain's bandwidth with a gain stage input of 2 um
+   by 3 um in place of 1 um by 2 um. Its gate halves the preamplifier's
+   output pole, from 1.07 to 0.48 MHz at tt and 125 C on the schematic. The
+   dark figure fell to 0.48 to 0.51 LSB, but the full-scale figure read
+   0.810, 0.772 and 0.852 LSB, a miss at tt and ff_hot. The comparator's
+   delay would double, so d and the drawn core would have to be taken again.
+   It was not kept.
+
+   Attempt 3 widened the pixel follower from 0.8 um to 1.4 um at L 0.6 um.
+   Its gate raises FD's capacitance from 1.98 to 2.44 fF at tt and 125 C,
+   and its area cuts its 1/f noise. With FD at its full-scale level the
+   figure reads 0.834, 0.788 and 0.879 LSB, still a miss at tt and ff_hot,
+   and 0.739, 0.707 and 0.770 LSB with FD at its reset level. The conversion
+   gain falls from 42.1 to 34.1 uV/e- (``readout``, tt), so a full-scale
+   column would need about 10300 e- of the photodiode's 11000 e-, against
+   about 8500 e- now, and every line bench's charges would be taken again.
+   The dark code stayed 3 (2.48 unquantised) at tt, the FD peak margin rose
+   to 0.410 V at ff_hot (``readout``) and the droop fell to 0.34 LSB
+   (``conversion``, ff_hot). It misses the goal and costs a fifth of the
+   conversion gain and most of the well's margin, so it was not kept. The
+   best figure is therefore the present design's.
+
+   A pixel whose FD island is back on the transfer device's own drain loses
+   the island's leakage and its capacitance. It read 0.844, 0.801 and
+   0.887 LSB with FD at its reset level, and its droop grew to 0.48 LSB at
+   ff_hot (``fd_droop``), so it was not counted as an attempt.
 
 Benches
 -------
@@ -318,15 +476,15 @@ Unknown clock
    logic therefore have no band between their thresholds.
 
 Synchroniser sampling behind the clk port
-   After clock tree synthesis the synchroniser's first stage is clocked
-   0.55 ns (fast) to 1.44 ns (slow) after the clk port's rising edge, since
-   the tree balances it against the code latch's three clock gates. A
-   comparator crossing that arrives less than this after a port edge is taken
-   by that edge, where the testbench's zero-delay reference expects the next
-   one, and 12 lines failed on the first routed run at slow. The code is the
-   difference of the two crossings and does not change. Each routed run of the
-   testbench now moves every crossing by the sampling delay that OpenSTA gives
-   for its corner.
+   The synchroniser's first stage is clocked 0.07 ns (fast) to 0.18 ns
+   (slow) after the clk port's rising edge, through its clock gate. With the
+   latency-balanced clock tree of the first routed logic this was 0.55 to
+   1.44 ns. A comparator crossing that arrives less than this after a port
+   edge is taken by that edge, where the testbench's zero-delay reference
+   expects the next one, and 12 lines failed on the first routed run at
+   slow. The code is the difference of the two crossings and does not
+   change. Each routed run of the testbench now moves every crossing by the
+   sampling delay that OpenSTA gives for its corner.
 
 Line-start check against routed delays
    The testbench checked that valid had cleared 1 ns after edge 0 of the
@@ -337,12 +495,33 @@ Line-start check against routed delays
 Code latch timing
    The code latch is timed as a latch, with no exception. OpenSTA checks its
    setup against the falling edge after the count's launching edge, borrowing
-   from the rising edge that opens it (1.81 of 4.76 ns at slow), and its hold
-   against the falling edge a cycle earlier (4.98 ns). A ``-setup 0``
+   from the rising edge that opens it (2.24 of 4.73 ns at slow), and its hold
+   against the falling edge a cycle earlier (4.76 ns at slow). A ``-setup 0``
    multicycle on the count inputs moved the check a cycle early and failed by
    7.6 ns, and was removed. OpenSTA reports a borrowing latch input at zero
    slack, so the flow's worst setup slack reads 0.000 ns. The next worst
-   setup paths have 3.86 ns.
+   setup paths have 3.88 ns (``make -s flow-bench``, slow).
+
+Clock tree on the free-running clock
+   The stock clock tree step built a tree on every clock net, the clk port's
+   included, and balanced the latency of every sink through the clock gates
+   with 14 delay buffers. Eleven sg13g2_buf_2 sat on clk ahead of the
+   synchroniser and state clock gates (clkbuf_0_clk, two leaf buffers and
+   delaybuf_6 to 13), of 35 tree buffers in all. OpenSTA's report_power at
+   the typical Liberty with its default activity gave the eleven 28.1 uW at
+   100 MHz and the whole tree 71.4 uW, against the specification's 30 uW for
+   the column. The flow now builds a tree on the code latch's gated clock
+   alone, whose ten latches exceed the fanout of 8, with latency balancing
+   and dummy loads off (``-clk_nets code_store_gate -no_insertion_delay
+   -dont_use_dummy_load``). The clk port drives the two clock gates directly,
+   the tree holds 3 buffers, and the repair after the tree adds one hold
+   delay cell on the synchroniser's output. The routed logic has 117 cells in
+   place of 148. ``make -s flow-bench`` reads 2 cells on the clk net, a worst
+   hold slack of 0.129 ns (fast) and no violations, and ``make -s
+   logic-bench`` passes. The same report_power reads 121.9 uW in place of
+   187.9 uW. It runs every gated clock at the full rate, so both figures
+   overstate the column, whose power the ``power`` bench takes on the routed
+   netlist.
 
 Crossings of the specification's ranges
 ---------------------------------------

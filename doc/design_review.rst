@@ -243,3 +243,94 @@ with the whole row of 1280 columns in view.
        bench runs two lines at every corner, with rows ``row_dark_code``,
        ``row_step_error``, ``row_flag_errors`` and ``held_state_row``, and
        goals ``row_change``, ``streak`` and ``row_black_level``.
+   * - 16
+     - The power bench simulated the synthesised netlist, so the clock tree
+       that the flow adds and the routed wires were missing from the column
+       power. Estimate +2 to 4 uW on 23.2 uW.
+     - medium
+     - The power bench simulates the flow's routed netlist on the kit's cell
+       transistors, with each net's extracted capacitance from the flow's
+       parasitics, and the clock tree's cells on a supply of their own. The
+       flow, the logic bench and the power bench share the same gates.
+     - ``power`` prints ``clock_tree_uw`` and ``wires_uw`` beside the
+       column's parts (row ``column_power``).
+   * - 17
+     - The power row accepted a line that did not convert. A broken count
+       bus or a lost crossing lowers the logic's activity and still passes.
+     - low
+     - Rows hold the code that the routed logic latched on the power line,
+       against the step measured in the same run, and its flags.
+     - ``power``, rows ``power_full_scale`` and ``power_flag_errors``.
+   * - 18
+     - The noise estimate divided by the first channel's net gain of 0.983,
+       so every figure read about 1% low, and the full-scale interval's
+       noise was printed but bounded by nothing.
+     - low
+     - The deck takes G from the ramp settings, the full-scale interval is
+       12.06 us (code 1023), and FD sits at its full-scale level for that
+       figure.
+     - ``noise``, stretch row ``noise_full_scale`` with a goal of 0.8 LSB at
+       125 C, which is not met (see the design notes, Noise).
+   * - 19
+     - Nothing above the held node was defined, so a chip route over some
+       slices and not others spreads G by up to 0.6% with the strap pitch,
+       and a clock or count wire above couples its edges into the held
+       node.
+     - medium
+     - The core draws a TopMetal2 shield on vss over C_H, tied to vss within
+       its own slice, and G and d were taken again from the extraction.
+     - DRC, LVS and the row of ``signoff/core.toml``, and the ``model``
+       bench's ``hold_coupling`` at tt.
+
+Fourth round
+------------
+
+The plan's section on the column slice and its rails was read against the
+built channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - Each gain stage draws about 1 uA while its output is low, so a dark
+       row's other 1279 columns switch 1.26 mA off a shared return at their
+       crossing, and a lit column reads 1.1 LSB apart with the rest of the
+       row dark and at full scale (0.84 ohm return, ss_hot).
+     - high
+     - Not built yet. Every supply and return still reaches the columns as
+       an ideal line.
+     - Open, listed in ``signoff/pending``.
+   * - 21
+     - A gain stage on the logic's vddd sees the whole row counting in the
+       reset window only, and its trip moves by about 0.8 LSB at the
+       preamplifier input.
+     - high
+     - Not built yet.
+     - Open, listed in ``signoff/pending``.
+   * - 22
+     - The routed clock tree hung eleven buffers on the free-running clock,
+       about 28 uW a column at 100 MHz by OpenSTA.
+     - high
+     - The flow builds a tree on the code latch's gated clock alone, with no
+       latency balancing, so the clk pin drives the two clock gates
+       directly. The column power is taken on the routed netlist.
+     - ``flow`` prints ``clk_net_cells``, held at 2 by row
+       ``flow_clk_net_cells``. ``power`` runs the routed netlist.
+   * - 23
+     - The stock flow cannot build a 24 um tile, and its power grid takes the
+       row's top metals.
+     - medium
+     - Not built yet. The logic is routed in the flow's default floorplan.
+     - Open, listed in ``signoff/pending``.
+   * - 24
+     - A conversion on the whole slice's extraction would run the logic on
+       transistors at every corner, which does not fit CI.
+     - medium
+     - Not built yet, since the slice is not drawn.
+     - Open, listed in ``signoff/pending``.

@@ -28,9 +28,11 @@ export PLACE_DENSITY = 0.60
 export MAKE_TRACKS = $(FLOW_CONFIG_DIR)/make_tracks.tcl
 
 # clock tree
-# Liberty allows a fanout of 8, which the tree's leaves and root must keep as well.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# Only the code latch's gated clock gets a tree, since its ten latches exceed the
+# fanout of 8. The clk port drives its two clock gates directly. Latency balancing
+# is off, because its delay buffers sat on the free-running clock.
+export CTS_ARGS = -clk_nets code_store_gate -sink_clustering_enable -sink_clustering_size 8 \
+	-distance_between_buffers 100 -repair_clock_nets -no_insertion_delay -dont_use_dummy_load
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_CONFIG_DIR)/post_cts.tcl
 export HOLD_SLACK_MARGIN = 0.1

@@ -61,6 +61,14 @@ foreach corner $corners {
 figure setup_slack_ns [tcl::mathfunc::min {*}[lmap corner $corners {set setup($corner)}]]
 figure hold_slack_ns [tcl::mathfunc::min {*}[lmap corner $corners {set hold($corner)}]]
 
+# pins on the free-running clock, which only the two clock gates should load
+set clk_port [[ord::get_db_block] findBTerm clk]
+if {$clk_port eq "NULL" || [$clk_port getNet] eq "NULL"} {
+  puts stderr "no net on the clk port"
+  exit 1
+}
+puts "clk_net_cells = [llength [[$clk_port getNet] getITerms]]"
+
 # routing and antenna violations
 set drc [[ord::get_db_block] findMarkerCategory DRC]
 if {$drc eq "NULL"} {

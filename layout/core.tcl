@@ -238,8 +238,8 @@ vias 2.89 18.45 1 5 0.2
 rect metal5 0.4 17.7 3.4 19.0
 vias 1.91 18.45 1 3
 rect metal2 1.76 18.2 2.06 18.7
-rect metal3 1.76 18.3 2.06 20.2
-port_label col metal3 1.76 19.9 2.06 20.2
+rect metal3 1.76 18.3 2.06 20.45
+port_label col metal3 1.76 20.15 2.06 20.45
 rect metal1 2.25 19.09 2.55 19.5
 cut 1 2.4 19.35
 rect metal2 0.7 19.2 2.55 19.5
@@ -258,6 +258,18 @@ rect metal3 2.95 2.6 3.25 10.25
 cut 2 3.1 2.75
 rect metal3 7.0 4.3 7.3 11.55
 cut 2 7.15 4.45
+
+# TopMetal2 shield on vss over the holding capacitor. it keeps 1.0 um from the slice's
+# sides, half the TopMetal2 space, so the shields of neighbouring slices never join.
+rect metal7 1.0 0 11.0 20.45
+
+# shield tie, from s1's tap above the bottom plate
+rect metal3 0.15 18.6 0.45 19.81
+cut 3 0.3 19.61
+rect metal4 0.15 19.41 2.15 19.81
+cut 4 1.95 19.61
+rect via5 1.64 19.3 2.26 19.92
+rect via6 1.0 18.55 2.9 20.45
 
 # inner nets that benches set and probe by name
 net_label top metal1 6.4 17.0 6.8 17.4

@@ -17,13 +17,17 @@ def deck(folder, name, title, includes):
 
 def simulate(path, folder, prefix="model_run"):
     log = path.with_suffix(".log")
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    # ngspice's notes on stderr could land inside a record on stdout, so each has a file
+    # of its own, and both are searched for errors
+    notes = path.with_suffix(".stderr")
+    with open(log, "w") as stream, open(notes, "w") as note_stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=note_stream)
     text = log.read_text(errors="replace")
+    both = text + "\n" + notes.read_text(errors="replace")
     # a measure that finds no crossing is expected, and the decks mark it -1. a pass
     # that stops short is run once more, so each stop needs its own retry.
-    errors = re.findall(r"(?m)^(?:Error|ERROR)\b(?!: measure).*", text)
-    stops = len(re.findall(r"Timestep too small", text))
+    errors = re.findall(r"(?m)^(?:Error|ERROR)\b(?!: measure).*", both)
+    stops = len(re.findall(r"Timestep too small", both))
     retries = len(re.findall(rf"(?m)^{prefix} retry ", text))
     short = re.findall(rf"(?m)^{prefix} short .*", text)
     if done.returncode != 0 or errors or short or stops > retries:

@@ -1,5 +1,5 @@
 """Draws the column's power at tt as horizontal bars, part by part, from a run's spec/values.csv and
-the power bench's run.log beside it."""
+the power bench's command.log beside it."""
 
 import argparse
 import csv
@@ -20,6 +20,7 @@ PARTS = {
     "core_analog_uw": "core analog",
     "gain_stage_uw": "gain stage",
     "logic_uw": "column logic",
+    "clock_tree_uw": "clock tree",
     "pins_uw": "clock and count pins",
     "bias_uw": "share of the bias masters",
 }
@@ -60,7 +61,7 @@ def main():
     total = read_total(values)
 
     # values.csv holds only the judged total, so the parts come from the bench's own log
-    log = values.parent / "power" / CORNER / "run.log"
+    log = values.parent / "power" / CORNER / "command.log"
     parts = read_parts(log)
     if abs(parts["column_uw"] - total) > 1e-3 * total:
         raise SystemExit(f"{log} gives column_uw = {parts['column_uw']:g}, but {values} gives {total:g}: not the same run")

@@ -18,9 +18,10 @@ pixel_uw = 7.46371
 core_analog_uw = 4.96665
 gain_stage_uw = 1.03634
 logic_uw = 7.63762
+clock_tree_uw = 0.00185
 pins_uw = 1.86644
 bias_uw = 0.81
-column_uw = 23.7807
+column_uw = 23.78255
 """
 
 
@@ -124,9 +125,9 @@ def test_autozero_garbled_waveform(autozero_run, tmp_path):
 def power_values(tmp_path):
     spec = tmp_path / "spec"
     (spec / "power" / "tt").mkdir(parents=True)
-    (spec / "power" / "tt" / "run.log").write_text(POWER_LOG)
+    (spec / "power" / "tt" / "command.log").write_text(POWER_LOG)
     values = spec / "values.csv"
-    values.write_text("row,where,value,unit,netlist\ncolumn_power,tt,23.7807,uW,schematic\n"
+    values.write_text("row,where,value,unit,netlist\ncolumn_power,tt,23.78255,uW,schematic\n"
                       "held_state_power,tt,7.77156e-13,mV,schematic\n")
     return values
 
@@ -143,7 +144,7 @@ def test_power_missing_values(power_values, tmp_path):
 
 
 def test_power_missing_part(power_values, tmp_path):
-    log = power_values.parent / "power" / "tt" / "run.log"
+    log = power_values.parent / "power" / "tt" / "command.log"
     log.write_text(POWER_LOG.replace("logic_uw = 7.63762\n", ""))
     out = tmp_path / "power.png"
     assert_refused(plot("plot_power.py", power_values, "-o", out), out)

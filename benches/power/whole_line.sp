@@ -1,15 +1,16 @@
-power: one full-scale line, the logic as its gate netlist on the kit's cell transistors
+power_whole: one full-scale line on transistors, the routed logic with its net loads included
 
-.include ramp_settings.sp
-.include charges.sp
-.include line_bench.sp
-.include photodiode.sp
-.include column_line.sp
-.include ../cells/pixel.sp
-.include ../cells/column_load.sp
-.include ../cells/core.sp
-.include rest_of_row.sp
-.include $ROOT/build/logic/column_logic.sp
+.include ../ramp_settings.sp
+.include ../charges.sp
+.include ../line_bench.sp
+.include ../photodiode.sp
+.include ../column_line.sp
+.include ../../cells/pixel.sp
+.include ../../cells/column_load.sp
+.include ../../cells/core.sp
+.include ../rest_of_row.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/build/logic/column_logic_routed.sp
 .include $ROOT/build/power/global_count.sp
 
 * the full-scale charge of the line benches, about 480 mV on the column, and the rest of
@@ -32,6 +33,7 @@ vpixel pixel_a 0 {vdd}
 vcore_a core_a 0 {vdd}
 vcore_d core_d 0 {vddd}
 vlogic logic_d 0 {vddd}
+vclock_tree clock_d 0 {vddd}
 
 xdiode pd 0 photodiode electrons={full_electrons} per_kelvin={full_per_kelvin} per_volt={full_per_volt}
 xpixel pixel_a vrd rst_n tx sel pd fd pixel_out 0 pixel
@@ -74,7 +76,7 @@ vpin_clk clk_driven clk_pin 0
 xlogic clk_pin logic_rst_n cmp reset_window signal_window
 + count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 + full9 full8 full7 full6 full5 full4 full3 full2 full1 full0 valid_full overrange_full reset_miss_full
-+ logic_d 0 column_logic_gates
++ logic_d clock_d 0 column_logic_routed
 
 * code outputs into the readout bus
 cfull9 full9 0 5f
@@ -97,7 +99,7 @@ creset_miss_full reset_miss_full 0 5f
 .option reltol=1e-3 method=trap xmu=0.2 klu
 
 .control
-save vpixel#branch vcore_a#branch vcore_d#branch vlogic#branch vpin_clk#branch
+save vpixel#branch vcore_a#branch vcore_d#branch vlogic#branch vclock_tree#branch vpin_clk#branch
 + vbench_a#branch vbench_d#branch
 + vpin9#branch vpin8#branch vpin7#branch vpin6#branch vpin5#branch
 + vpin4#branch vpin3#branch vpin2#branch vpin1#branch vpin0#branch
@@ -108,7 +110,7 @@ set held_cores = ( xcore xrest_core )
 set code_columns = ( full )
 let code_time = 17.3u
 .endc
-.include line_checks.sp
+.include ../line_checks.sp
 .control
 let line = 17.36u
 let last = length(time) - 1
@@ -118,6 +120,7 @@ let q_pixel = integ(i(vpixel))
 let q_core_a = integ(i(vcore_a))
 let q_core_d = integ(i(vcore_d))
 let q_logic = integ(i(vlogic))
+let q_clock = integ(i(vclock_tree))
 let q_bias_a = integ(i(vbench_a))
 let q_bias_d = integ(i(vbench_d))
 
@@ -135,15 +138,17 @@ let pixel_uw = -q_pixel[last] / line * analog_supply * 1e6
 let core_analog_uw = -q_core_a[last] / line * analog_supply * 1e6
 let gain_stage_uw = -q_core_d[last] / line * digital_supply * 1e6
 let logic_uw = -q_logic[last] / line * digital_supply * 1e6
+let clock_tree_uw = -q_clock[last] / line * digital_supply * 1e6
 let pins_uw = pin_charge / line * digital_supply * 1e6
 let bias_uw = -(q_bias_a[last] * analog_supply + q_bias_d[last] * digital_supply) / line / 1280 * 1e6
-let column_uw = pixel_uw + core_analog_uw + gain_stage_uw + logic_uw + pins_uw + bias_uw
+let column_uw = pixel_uw + core_analog_uw + gain_stage_uw + logic_uw + clock_tree_uw + pins_uw + bias_uw
 
 echo "held_state_mv = $&held_state_mv"
 echo "pixel_uw = $&pixel_uw"
 echo "core_analog_uw = $&core_analog_uw"
 echo "gain_stage_uw = $&gain_stage_uw"
 echo "logic_uw = $&logic_uw"
+echo "clock_tree_uw = $&clock_tree_uw"
 echo "pins_uw = $&pins_uw"
 echo "bias_uw = $&bias_uw"
 echo "column_uw = $&column_uw"
