@@ -235,8 +235,8 @@ less its code with the rest dark. Both are goals of 0.25 LSB at most. The
 other line benches run one line from the state that a dark previous row
 leaves (column lines near 0 V, held nodes at a dark column's levels, bias
 lines settled), which the row change figure shows to be enough. The
-figures are from ``signoff sim signoff/boncolumn.toml row --corner CORNER
---samples 0`` on 2026-12-23, on the extraction of the drawn core.
+figures are from the ``row`` bench in the whole ``signoff run
+signoff/boncolumn.toml`` of 2026-12-23, on the extraction of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -248,28 +248,28 @@ figures are from ``signoff sim signoff/boncolumn.toml row --corner CORNER
      - ss_cold
      - ff_hot
    * - Dark column after a full-scale row, unquantised (LSB)
-     - 2.448
-     - 1.969
-     - 2.422
-     - 1.942
-   * - Dark column after a dark row, rest dark (LSB)
-     - 2.449
+     - 2.459
      - 1.970
-     - 2.422
-     - 1.943
+     - 2.435
+     - 1.944
+   * - Dark column after a dark row, rest dark (LSB)
+     - 2.458
+     - 1.970
+     - 2.435
+     - 1.945
    * - Dark column with the rest at full scale (LSB)
-     - 2.513
-     - 1.895
-     - 2.518
-     - 1.912
+     - 2.522
+     - 1.892
+     - 2.531
+     - 1.914
    * - Row change (goal at most 0.25 LSB)
      - 0.001
-     - 0.001
+     - 0.000
      - 0.000
      - 0.001
    * - Streak (goal at most 0.25 LSB)
      - 0.064
-     - 0.075
+     - 0.078
      - 0.096
      - 0.031
    * - Dark code, worst case (at most 3 LSB)
@@ -278,18 +278,18 @@ figures are from ``signoff sim signoff/boncolumn.toml row --corner CORNER
      - 3
      - 2
    * - 100 mV step code error, worst case (within 2%)
-     - +0.18%
-     - +0.20%
-     - +0.39%
-     - -0.46%
+     - +0.19%
+     - +0.57%
+     - +0.42%
+     - -0.03%
 
 Electrical characteristics
 --------------------------
 
-The analog figures come from ``signoff sim signoff/boncolumn.toml BENCH
---corner CORNER --samples 0`` of the named bench on 2026-12-23, on the
-extraction of the drawn core unless the source column says otherwise, and the
-model's from the ``model`` bench in the same way. The conversion figures are
+The analog figures come from the whole ``signoff run
+signoff/boncolumn.toml`` of 2026-12-23, on the
+extraction of the drawn core with its shield unless the source column says
+otherwise. The conversion figures are
 taken in the row, with the rest of the row dark in ``conversion`` and at full
 scale in ``full_scale``. The corners are tt (3.3 V,
 1.2 V, 27 C), ss_hot (3.135 V, 1.08 V, 125 C), ss_cold (3.135 V, 1.08 V,
@@ -316,36 +316,36 @@ passives at the slow corners and best-case at the fast one.
      - ``conversion``
    * - Dark code before quantisation, black level (goal at least 1.0 LSB)
      - extracted core
-     - 2.45
+     - 2.46
      - 1.97
-     - 2.42
+     - 2.44
      - 1.94
      - ``conversion``
    * - 100 mV step: code error against the measured step (within 2%)
      - extracted core
      - +0.17%
-     - +0.27%
-     - +0.37%
-     - -0.34%
+     - +0.64%
+     - +0.40%
+     - -0.43%
      - ``conversion``
    * - 480 mV step: code error (goal within 2%)
      - extracted core
-     - -0.19%
-     - +0.03%
-     - +0.11%
-     - -0.45%
+     - -0.08%
+     - +0.08%
+     - +0.20%
+     - -0.52%
      - ``full_scale``
    * - INL over all 1024 codes, column-referred (at most 1 LSB)
      - model
      - 0.13
-     - 0.17
-     - 0.13
-     - 0.17
+     - 0.14
+     - 0.11
+     - 0.16
      - ``model``
    * - Model against transistors, 100 mV step code (at most 4 LSB)
      - model, extracted core
      - 0
-     - 2
+     - 0
      - 1
      - 1
      - ``model``
@@ -354,20 +354,20 @@ passives at the slow corners and best-case at the fast one.
      - 0
      - 1
      - 1
-     - 1
+     - 0
      - ``model``
    * - Auto-zero settling to 0.25 LSB (at most 1 us)
      - extracted core
      - 0.563
      - 0.617
      - 0.566
-     - 0.565
+     - 0.567
      - ``autozero``
    * - Auto-zero loop phase margin (at least 60 deg)
      - extracted core
      - 87.0
      - 89.0
-     - 87.0
+     - 87.1
      - 86.4
      - ``stability``
    * - Auto-zero loop gain, dB
@@ -379,17 +379,17 @@ passives at the slow corners and best-case at the fast one.
      - ``stability``
    * - Temporal noise at 125 C, estimate (at most 0.8 LSB)
      - schematic
-     - 0.56
-     - 0.54
-     - 0.54
-     - 0.58
+     - 0.57
+     - 0.55
+     - 0.55
+     - 0.59
      - ``noise``
    * - Reset crossing in its 64-clock window, clocks
      - extracted core
-     - 31.1
-     - 31.1
-     - 29.0
-     - 33.8
+     - 31.2
+     - 31.2
+     - 29.1
+     - 34.0
      - ``conversion``
    * - FD droop between the crossings (goal at most 0.5 LSB)
      - extracted core
@@ -406,20 +406,19 @@ passives at the slow corners and best-case at the fast one.
      - 0.36
      - ``conversion``
    * - Column power, full-scale line (at most 30 uW)
-     - extracted core
-     - 24.8
+     - extracted core, routed logic
+     - 26.7
      -
      -
      -
      - ``power``
 
 The dark code's sigma over 30 fixed-seed mismatch samples of the extracted
-core, taken on the unquantised code in the row, is 0.047 LSB at tt, 0.055 at
-ss_hot, 0.042 at ss_cold and 0.048 at ff_hot (limit 0.7 LSB, ``dark`` in the
-whole ``signoff run`` of ``.ci/run`` on a clean clone on 2026-12-23), and
-sqrt(sigma^2 + 1/4), which adds the rounding of the two crossings, is
-0.503 LSB (goal 0.7 LSB). The rest of the row takes one mismatch draw for all
-its 1279 columns, which the sigma includes.
+core, taken on the unquantised code in the row, is 0.048 LSB at tt, 0.055 at
+ss_hot, 0.043 at ss_cold and 0.048 at ff_hot (limit 0.7 LSB, ``dark`` in the
+same run), and sqrt(sigma^2 + 1/4), which adds the rounding of the two
+crossings, is 0.503 LSB (goal 0.7 LSB). The rest of the row takes one
+mismatch draw for all its 1279 columns, which the sigma includes.
 
 Transfer curve and linearity
 ----------------------------
@@ -447,11 +446,12 @@ above.
 
 The same bench converts a 100 mV and a 480 mV column step on transistors,
 with the logic acting, and compares the codes with the model's for the steps
-measured at the crossings. The crossing delay falls linearly by 24 to 33 ns
+measured at the crossings. The crossing delay falls linearly by 24 to 32 ns
 from the reset level to the bottom of the range, which shows as a gain error
 of 0.2% to 0.3% and is removed by the end points.
 
-A longer record, ``make model-record`` on 2026-12-23, converts ten column
+A longer record, ``make model-record`` on 2026-12-23 on the core as drawn
+before its TopMetal2 shield (G = 0.972), converts ten column
 steps from 20 mV to 505 mV on transistors at each corner and compares each
 code with the model's for the step measured in the same run. Every code
 agrees within 1 LSB.
@@ -503,11 +503,13 @@ Power
 
 .. image:: power_breakdown.png
 
-One full-scale line at tt draws 24.8 uW, against the specification's 30 uW,
-with the column logic as its synthesised gate netlist on the kit's cell
-transistors and the rest of the row at full scale as well (``signoff sim signoff/boncolumn.toml power --corner tt --samples
-0`` on 2026-12-23, made into the plot by ``python3 scripts/plot_power.py``
-from that run's ``spec/values.csv``).
+One full-scale line at tt draws 26.7 uW, against the specification's 30 uW,
+with the column logic as the flow's routed netlist on the kit's cell
+transistors, each net loaded by its extracted capacitance, and the rest of
+the row at full scale as well (``signoff run signoff/boncolumn.toml`` on
+2026-12-23, made into the plot by ``python3 scripts/plot_power.py`` from that
+run's ``spec/values.csv``). The routed logic latched 956 on that line, within
+0.08% of the step measured in the same run, with no flag set.
 
 .. list-table::
    :header-rows: 1
@@ -525,23 +527,35 @@ from that run's ``spec/values.csv``).
    * - Gain stage (1.0 uA)
      - vddd
      - 1.12
-   * - Column logic, clock-gated
+   * - Column logic, clock-gated, with its routed wires (1.12 uW of it)
      - vddd
-     - 8.38
+     - 9.45
+   * - Clock tree, three buffers on the code latch's gated clock
+     - vddd
+     - 0.01
    * - Clock and global count pins that the column loads
      - vddd
-     - 1.81
+     - 2.67
    * - Share of the bias masters, their current over 1280 columns
      - vdda, vddd
      - 1.03
    * - Column
      -
-     - 24.76
+     - 26.70
 
 The pins are charged from the drivers of the clock and count bus on their
-rising edges, and that charge is counted against the column. At most two
-flip-flops see the free-running clock, and the counter is clocked only while
-it counts.
+rising edges, and that charge is counted against the column. The routed
+wires' share is the charge that their rises take from the supply. No buffer
+sits on the free-running clock, which reaches only the synchroniser's and
+the state clock gates, and the counter is clocked only while it counts.
+
+The bench runs in two parts. The line with the logic in d_cosim gives the
+analog supplies' charge, and the routed logic on transistors is then driven
+by that line's cmp and windows, the clock and the count bus. Stretches in
+which no input of the logic but the clock moves are sampled for 64 cycles
+after the logic has settled, and the sample's mean charge a cycle stands for
+the cycles skipped. The design notes (Power bench on the routed logic) give
+the method and its comparison with one run of the whole line.
 
 Noise
 -----
@@ -671,7 +685,7 @@ above. The following are met without margin, or are not covered.
 
 - The dark code reads 3 LSB at tt, the specification's limit, and at
   ss_cold with the rest of the row at full scale. Its unquantised value is
-  2.42 to 2.52 LSB there, the pedestal of 2 plus about 0.45 LSB of offset,
+  2.44 to 2.53 LSB there, the pedestal of 2 plus about 0.45 LSB of offset,
   and the rounding of the two crossings carries it to 3.
 - The flow's worst setup slack reads 0.000 ns because OpenSTA reports a
   borrowing latch input at zero slack. The next worst setup path has
@@ -682,20 +696,23 @@ above. The following are met without margin, or are not covered.
   specification's row is taken as the read noise of a dark pixel, 0.55 to
   0.59 LSB.
 - The one-pole fit of the comparator to the step runs gives a ramp-crossing
-  delay 15 to 18 ns longer than the ramp runs' own. The conversion uses the
+  delay 14 to 17 ns longer than the ramp runs' own. The conversion uses the
   ramp runs, so the fit is a check only.
-- The power line runs under trapezoidal integration damped by xmu of 0.2.
-  Under plain trapezoidal integration it stopped with a time step too small
-  at 14.5 us after the bulk change, and with the rest of the row xmu of 0.4
-  and gear integration at reltol 1e-3 stop at the reset crossing. The power
-  was not run at corners other than tt.
+- The power line's logic part samples the stretches in which no input of
+  the logic but the clock moves, and skips the rest of them. It runs under
+  trapezoidal integration damped by xmu of 0.2. It was compared once with
+  a run of the whole line on transistors, which needed xmu of 0.1. The
+  power was not run at
+  corners other than tt, and the row's other columns carry no logic, so the
+  row's logic current is not in any bench.
 - The bias network, the ramp drive and the row lines are bench models of what
   the chip must build, stated in Integration in the row. The supplies, the
   clock and the global count reach the columns from ideal sources, and the
   rest of the row carries no logic, so supply bounce and clock loading across
   the row are not covered.
 - The model starts from the column step between the two crossings, so the
-  pixel's FD droop (0.41 LSB at most between the crossings of a dark line,
+  pixel's FD droop (0.40 LSB at most between the crossings of a dark line,
   ``conversion``) is part of its input and not of the model.
-- The dark-code sigma was run with 30 samples at every corner in CI. No
+- The dark-code sigma was run with 30 samples at every corner in the sign-off
+  run. No
   mismatch run of the model or of the row bench was made.

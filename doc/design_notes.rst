@@ -458,6 +458,81 @@ Power bench in the row
    photodiode model's present share. The power line now takes the full-scale
    charge of the other line benches.
 
+Power bench on the routed logic
+   The power line ran the analog blocks and the synthesised gates on
+   transistors in one run, which took 19.8 minutes on an idle machine. Run
+   alone on the flow's routed netlist, with 117 cells, the logic on
+   transistors took 22 minutes for one line by itself, at 37 time points a
+   clock and four Newton iterations a point (a copy of the logic part's deck
+   with cmp from a bench PWL, all 1736 clocks). Nearly all of that is the
+   evaluation of the cells' PSP transistors. A reltol of 3e-3 with a trtol
+   of 30 took 19 minutes for the same line, and a longer largest step,
+   ngspice's bypass and undamped or gear integration each saved under 10% or
+   cost time on a 0.3 us stretch, so none was kept. The run whole, with the rest of the row, stopped
+   with a time step too small at the signal window's opening (3.51 us, at
+   the reset_window node) under the deck's damped trapezoidal integration.
+
+   The ``power`` bench therefore runs in two parts. The analog part is the
+   line with the column's logic in d_cosim, which takes under a minute and
+   gives every analog supply's charge, cmp's and the windows' waveforms and
+   the column step. The logic part runs the routed netlist on transistors,
+   with its extracted net loads, driven by those waveforms, the line's clock
+   and the count bus. Between two events of the logic's inputs, every clock
+   cycle repeats once the logic has settled, or with the count running the
+   same cycles of its low bits. The logic part runs 72 cycles of such a
+   stretch, which covers the hold-and-go counter's 64, then 64 cycles whose
+   mean charge stands for the cycles that it skips, and resumes 8 cycles
+   ahead of the next event. The full-scale line skips 903 of its 1736
+   cycles, and the logic part simulates 8.33 us. The bench took 10.8 minutes
+   on one thread beside two other runs (``power``, tt), 54 s of it the analog
+   part. The routed logic latched 956, as the logic in d_cosim did, against
+   a step of 477.4 mV (-0.08%).
+
+   The two parts were compared once with the whole line on transistors, the
+   analog blocks and the routed logic in one run (``make power-whole``'s
+   deck, ``benches/power/whole_line.sp``). Under the deck's first damping,
+   xmu of 0.2, that run stopped with a time step too small at 3.51 us, where
+   the signal window opens, and with ``rshunt`` of 1e12 added it stopped at
+   13.9 us in the logic. With xmu of 0.1 it ran the line in 25.6 minutes
+   (ngspice on the deck that ``make power-whole`` wrote, with the damping
+   changed, which the deck now carries). The table gives both at tt.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part (uW)
+        - Two parts (``power``)
+        - Whole line
+      * - Pixel follower and column load
+        - 7.456
+        - 7.461
+      * - Preamplifier
+        - 4.961
+        - 4.961
+      * - Gain stage
+        - 1.123
+        - 1.123
+      * - Column logic
+        - 9.450
+        - 9.335
+      * - Clock tree
+        - 0.008
+        - 0.008
+      * - Clock and count pins
+        - 2.668
+        - 2.636
+      * - Bias masters' share
+        - 1.031
+        - 1.031
+      * - Column
+        - 26.697
+        - 26.555
+
+   The two parts read 0.53% above the whole line, the logic 1.2% above it
+   and the pins 1.2% above it, and both latched 956. Which of the sampled
+   stretches, cmp's load or the analog part's waveforms carries the logic's
+   difference was not taken apart.
+
 Column logic
 ------------
 

@@ -56,7 +56,7 @@ the sign-off configuration.
      - high
      - Clock gating, at most two flip-flops on the free-running clock, code
        held in level latches, logic budget 9 uW.
-     - ``column_power`` at typical, with the gate netlist on transistors.
+     - ``column_power`` at typical, with the routed netlist on transistors.
    * - 6
      - A negative code latches the previous line's 1023.
      - high

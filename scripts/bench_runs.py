@@ -1,5 +1,6 @@
 """Decks of the bench scripts: written into the run's folder, simulated there, and checked."""
 
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -49,3 +50,30 @@ def logic_pair(folder):
     path = folder / "logic_pair.sp"
     path.write_text(text)
     return path
+
+
+class RecordError(ValueError):
+    pass
+
+
+def read_record(text, prefix, fields, error=RecordError):
+    """The figures of a run's log, from its lines 'PREFIX name=value ...', which must end
+    with the line 'PREFIX done' and hold every one of fields."""
+    record = {}
+    for line in text.splitlines():
+        if not line.startswith(prefix + " ") or "=" not in line:
+            continue
+        for word in line.split()[1:]:
+            name, _, value = word.partition("=")
+            try:
+                record[name] = float(value)
+            except ValueError:
+                raise error(f"unreadable {prefix} record: {line.strip()}") from None
+            if not math.isfinite(record[name]):
+                raise error(f"{prefix} record with a value that is not finite: {line.strip()}")
+    if f"{prefix} done" not in text:
+        raise error(f"the {prefix} run did not finish")
+    missing = [name for name in fields if name not in record]
+    if missing:
+        raise error(f"the {prefix} record has no {', '.join(missing)}")
+    return record

@@ -24,16 +24,21 @@ class NetlistError(Exception):
     pass
 
 
-def read_cell_pins(spice_text):
-    """Port order of every .subckt in a cell library."""
-    pins = {}
+def spice_lines(spice_text):
+    """The lines of a SPICE file with each continuation joined to its line."""
     lines = []
     for raw in spice_text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
         else:
             lines.append(raw)
-    for line in lines:
+    return lines
+
+
+def read_cell_pins(spice_text):
+    """Port order of every .subckt in a cell library."""
+    pins = {}
+    for line in spice_lines(spice_text):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt":
             pins[words[1]] = [w for w in words[2:] if "=" not in w]

@@ -11,7 +11,9 @@ import numpy
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
+import bench_runs  # noqa: E402
 from bench_runs import BENCHES, deck, logic_pair, simulate  # noqa: E402
+from logic_spice import spice_lines  # noqa: E402
 
 ROUTED_NETLIST = ROOT / "build" / "logic" / "column_logic_routed.sp"
 GLOBAL_COUNT = ROOT / "build" / "power" / "global_count.sp"
@@ -46,30 +48,12 @@ RAMP = 0.2e-9
 QUIET = 10e-3
 
 
-class PowerError(ValueError):
+class PowerError(bench_runs.RecordError):
     pass
 
 
 def read_record(text, prefix, fields):
-    """The figures of one part's log, from its lines that start with the prefix."""
-    record = {}
-    for line in text.splitlines():
-        if not line.startswith(prefix + " ") or "=" not in line:
-            continue
-        for word in line.split()[1:]:
-            name, _, value = word.partition("=")
-            try:
-                record[name] = float(value)
-            except ValueError:
-                raise PowerError(f"unreadable {prefix} record: {line.strip()}") from None
-            if not math.isfinite(record[name]):
-                raise PowerError(f"{prefix} record with a value that is not finite: {line.strip()}")
-    if f"{prefix} done" not in text:
-        raise PowerError(f"the {prefix} run did not finish")
-    missing = [name for name in fields if name not in record]
-    if missing:
-        raise PowerError(f"the {prefix} record has no {', '.join(missing)}")
-    return record
+    return bench_runs.read_record(text, prefix, fields, PowerError)
 
 
 def read_waveform(text):
@@ -294,13 +278,7 @@ def routed_wires(netlist_text):
     the subcircuit's ports."""
     wires = []
     ports = None
-    lines = []
-    for raw in netlist_text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    for line in lines:
+    for line in spice_lines(netlist_text):
         words = line.split()
         if words and words[0].lower() == ".subckt":
             ports = words[2:]
@@ -319,13 +297,7 @@ def routed_wires(netlist_text):
 
 def instance_nodes(deck_text, instance, ports):
     """The deck's node on each port of the instance, by port name."""
-    lines = []
-    for raw in deck_text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    found = [line.split() for line in lines if line.split()[:1] == [instance]]
+    found = [line.split() for line in spice_lines(deck_text) if line.split()[:1] == [instance]]
     if len(found) != 1:
         raise PowerError(f"the deck has {len(found)} lines of {instance}, not one")
     nodes = found[0][1:-1]

@@ -1,6 +1,5 @@
 """Row bench: the judged row after a full-scale and after a dark row, with the rest of the row dark and at full scale."""
 
-import math
 import os
 import sys
 from pathlib import Path
@@ -8,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from bench_runs import BENCHES, deck, logic_pair, simulate  # noqa: E402
+from bench_runs import BENCHES, RecordError, deck, logic_pair, read_record, simulate  # noqa: E402
 
 FULL = "{full_electrons}", "{full_per_kelvin}", "{full_per_volt}"
 DARK = "0", "0", "0"
@@ -27,28 +26,13 @@ PEDESTAL = 2
 LSB = 0.5e-3
 
 
-class RowError(ValueError):
+class RowError(RecordError):
     pass
 
 
 def read_row_line(text):
     """The judged row's figures from one run's log."""
-    record = {}
-    for line in text.splitlines():
-        if line.startswith("row_line ") and "=" in line:
-            for word in line.split()[1:]:
-                name, _, value = word.partition("=")
-                try:
-                    record[name] = float(value)
-                except ValueError:
-                    raise RowError(f"unreadable row record: {line.strip()}") from None
-                if not math.isfinite(record[name]):
-                    raise RowError(f"row record with a value that is not finite: {line.strip()}")
-    if "row_line done" not in text:
-        raise RowError("the row's lines did not finish")
-    missing = [name for name in FIELDS if name not in record]
-    if missing:
-        raise RowError(f"the row record has no {', '.join(missing)}")
+    record = read_record(text, "row_line", FIELDS, RowError)
     # a measure that finds no crossing leaves -1, and the judged row starts one line in
     late = [name for name in CROSSINGS if record[name] <= LINE]
     if late:

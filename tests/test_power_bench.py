@@ -279,3 +279,14 @@ def test_warp_refuses_an_edge_at_a_cut():
     points = numpy.array([[0, 0.0], [1002.6e-9, 0.0], [1002.8e-9, 1.0], [2000e-9, 1.0]])
     with pytest.raises(power_bench.PowerError, match="within a ramp"):
         power_bench.warp(points, [(902.5e-9, 10)])
+
+
+def test_wire_charge_at_each_printed_edge():
+    edges = power_bench.sample_edges(8e-6, [(1e-6, 1.64e-6)])
+    assert edges == {(0, 0): 0.0, (0, 1): pytest.approx(8e-6 - 1e-12), (1, 0): 1e-6, (1, 1): 1.64e-6}
+    found = {key: charges() for key in edges}
+    time = numpy.array([0, 1e-6, 2e-6, 8e-6])
+    charge = numpy.array([0, 1e-15, 3e-15, 9e-15])
+    power_bench.add_wire_charges(found, edges, time, charge)
+    assert found[(1, 1)]["q_wires"] == pytest.approx(1e-15 + 0.64 * 2e-15)
+    assert found[(0, 1)]["q_wires"] == pytest.approx(9e-15, rel=1e-6)

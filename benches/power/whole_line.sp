@@ -93,10 +93,11 @@ cvalid_full valid_full 0 5f
 coverrange_full overrange_full 0 5f
 creset_miss_full reset_miss_full 0 5f
 
-* damp the trapezoidal rule with xmu 0.2 and use klu. undamped, the clock pin current rings,
-* the rectified pin integral counts it, and the line stops at 14.5 us with a time step too small.
-* with the rest of the row, xmu 0.4 and gear both stop at the reset crossing.
-.option reltol=1e-3 method=trap xmu=0.2 klu
+* damp the trapezoidal rule and use klu. undamped, the clock pin current rings, the
+* rectified pin integral counts it, and the line stops at 14.5 us with a time step too small.
+* with the rest of the row, xmu 0.4 and gear both stop at the reset crossing, and with the
+* routed logic xmu 0.2 stops where the signal window opens.
+.option reltol=1e-3 method=trap xmu=0.1 klu
 
 .control
 save vpixel#branch vcore_a#branch vcore_d#branch vlogic#branch vclock_tree#branch vpin_clk#branch

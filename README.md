@@ -16,26 +16,28 @@ boncolumn is one column of the readout of an automotive camera sensor on IHP SG1
 
 ## Results
 
-The core (C_H, both switches, the preamplifier and the gain stage) is drawn in Magic (`layout/core.tcl`, 12.0 um by 20.2 um) and passes the kit's KLayout DRC and an LVS match in its own configuration, `signoff/core.toml`. Every bench that instantiates the core simulates its extraction (capacitance only). The pixel, the column load and the bench parts are schematics with estimated wire loads. The Python model (`model/channel.py`) takes its parameters from runs of the extracted core that its own bench makes at each corner. The column logic goes through the kit's stock OpenROAD flow (`make flow`).
+The core (C_H, both switches, the preamplifier and the gain stage) is drawn in Magic (`layout/core.tcl`, 12.0 um by 20.45 um, with a TopMetal2 shield on vss over C_H) and passes the kit's KLayout DRC and an LVS match in its own configuration, `signoff/core.toml`. Every bench that instantiates the core simulates its extraction (capacitance only). The pixel, the column load and the bench parts are schematics with estimated wire loads. The Python model (`model/channel.py`) takes its parameters from runs of the extracted core that its own bench makes at each corner. The column logic goes through the kit's stock OpenROAD flow (`make flow`) with no buffer on its free-running clock, and the power bench simulates the routed netlist on the kit's cell transistors with each net's extracted capacitance.
 
-`doc/datasheet.rst` is the reference manual, with every figure at each corner and the run that made it. Every line bench converts its columns in a row of 1280, with the other 1279 columns on every shared line. The table gives the specification's rows at their worst corner, from `signoff sim signoff/boncolumn.toml BENCH --corner CORNER --samples 0` of the named bench at the four corners on 2026-12-23, and the dark-code sigma (30 samples) from the whole `signoff run` of `.ci/run` on a clean clone the same day.
+`doc/datasheet.rst` is the reference manual, with every figure at each corner and the run that made it. Every line bench converts its columns in a row of 1280, with the other 1279 columns on every shared line. The table gives the specification's rows at their worst corner, from the whole `signoff run signoff/boncolumn.toml` of 2026-12-23.
 
 | Row | Limit | tt | Worst corner | Source | Bench |
 |---|---|---|---|---|---|
 | Dark code, in the row | at most 3 LSB | 3 | 3 (tt) | extracted core | conversion |
-| 100 mV step code against the measured step, in the row | within 2% | +0.17% | +0.37% (ss_cold) | extracted core | conversion |
-| Dark-code sigma, 30 samples, in the row | at most 0.7 LSB | 0.047 | 0.055 (ss_hot) | extracted core | dark |
+| 100 mV step code against the measured step, in the row | within 2% | +0.17% | +0.64% (ss_hot) | extracted core | conversion |
+| Dark-code sigma, 30 samples, in the row | at most 0.7 LSB | 0.048 | 0.055 (ss_hot) | extracted core | dark |
 | Auto-zero settling to 0.25 LSB | at most 1.0 us | 0.563 | 0.617 (ss_hot) | extracted core | autozero |
 | Auto-zero loop phase margin | at least 60 deg | 87.0 | 86.4 (ff_hot) | extracted core | stability |
-| Temporal noise at 125 C, estimate | at most 0.8 LSB | 0.56 | 0.58 (ff_hot) | schematic | noise |
-| Column power, full-scale line, with the bias masters' share | at most 30 uW | 24.8 | tt only | extracted core | power |
-| INL over 1024 codes, column-referred | at most 1 LSB | 0.13 | 0.17 (ss_hot) | model | model |
-| Model against transistors, 100 mV step code | at most 4 LSB | 0 | 2 (ss_hot) | model, extracted core | model |
-| Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.000, 0.120 (see the datasheet) | no corners | routed logic | flow |
+| Temporal noise at 125 C, estimate | at most 0.8 LSB | 0.57 | 0.59 (ff_hot) | schematic | noise |
+| Column power, full-scale line, routed logic, with the bias masters' share | at most 30 uW | 26.7 | tt only | extracted core, routed logic | power |
+| INL over 1024 codes, column-referred | at most 1 LSB | 0.13 | 0.16 (ff_hot) | model | model |
+| Model against transistors, 100 mV step code | at most 4 LSB | 0 | 1 (ss_cold) | model, extracted core | model |
+| Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.000, 0.129 (see the datasheet) | no corners | routed logic | flow |
 | Routing and antenna violations | none | 0 | no corners | routed logic | flow |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | no corners | RTL, gates, routed | logic |
 
-The noise figure is an estimate from `.noise` plus kTC of C_H, since ngspice devices are silent in a transient run. The project's own rows and goals hold the design review's figures: the held state that each line bench sets, the early-crossing flag, the black level (1.94 LSB or more), the FD droop (0.40 LSB or less), the FD peak margin, a full-scale step's code (within 0.45%) and the dark code's sigma with the rounding of its crossings. The `row` bench holds the conversion rows after a full-scale and after a dark row and with the rest of the row at full scale, and its goals bound the row change (0.001 LSB at most) and the streak that a bright rest of the row leaves on a dark column (0.096 LSB at most), each at 0.25 LSB. The datasheet's section Integration in the row gives the bias network and ramp drive that the column needs on a chip. `signoff/pending`, which CI prints, holds what is not met, and it is empty.
+The noise figure is an estimate from `.noise` plus kTC of C_H, since ngspice devices are silent in a transient run. The project's own rows and goals hold the design review's figures: the held state that each line bench sets, the early-crossing flag, the black level (1.94 LSB or more), the FD droop (0.40 LSB or less), the FD peak margin, a full-scale step's code (within 0.52%), the power line's code (within 0.08%) and flags, the cells on the free-running clock net (2, the two clock gates), and the dark code's sigma with the rounding of its crossings. The `row` bench holds the conversion rows after a full-scale and after a dark row and with the rest of the row at full scale, and its goals bound the row change (0.001 LSB at most) and the streak that a bright rest of the row leaves on a dark column (0.096 LSB at most), each at 0.25 LSB. The datasheet's section Integration in the row gives the bias network and ramp drive that the column needs on a chip, and its section Layout says what may run over the slice.
+
+A full-scale pixel's temporal noise at 125 C, 0.91 to 1.04 LSB, misses the project's goal of 0.8 LSB, so `signoff run signoff/boncolumn.toml` ends SIGNOFF OPEN with that goal listed in `signoff/pending`, which CI prints. The list also holds the findings of the design review that are not built yet (the supplies and returns as lines, the gain stage's own supply, the logic tile at the slice's pitch, and the whole slice).
 
 ## Use
 
@@ -46,7 +48,7 @@ make convert      # builds the logic and converts a dark and a 100 mV row at typ
 .ci/run           # installs what it needs, builds, runs the sign-off and the tests
 ```
 
-`make test` runs the short tests of the project's scripts and the model alone. `make flow` takes the column logic through the stock OpenROAD flow into `build/flow`, and `make model-record` runs the model bench at every corner and then its transistor line for eight more column steps, writing `build/model_record/summary.csv`. The plots in `doc/` are made by `scripts/plot_*.py` from named runs, and the datasheet gives each command. They need matplotlib, which `requirements.txt` lists. `make layout` draws the core into `build/layout/core.gds`, and `scripts/plot_core_layout.py` (run with `$PYTHON_EXE`, which has the klayout module) makes `doc/core_layout.png` from it. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and the design notes record its results.
+`make test` runs the short tests of the project's scripts and the model alone. `make flow` takes the column logic through the stock OpenROAD flow into `build/flow`, and `make model-record` runs the model bench at every corner and then its transistor line for eight more column steps, writing `build/model_record/summary.csv`. The plots in `doc/` are made by `scripts/plot_*.py` from named runs, and the datasheet gives each command. They need matplotlib, which `requirements.txt` lists. `make layout` draws the core into `build/layout/core.gds`, and `scripts/plot_core_layout.py` (run with `$PYTHON_EXE`, which has the klayout module) makes `doc/core_layout.png` from it. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and the design notes record its results. `make power-whole` runs the power line with the analog blocks and the routed logic on transistors in one run, the reference for the power bench's two parts.
 
 ## Sign-off
 
@@ -61,8 +63,8 @@ The project needs `signoff`, the sign-off tool installed on its machines. CI run
 | `rtl/` | The column logic in SystemVerilog and its Icarus testbenches |
 | `flow/` | The OpenROAD flow's configuration, constraints, hooks and the timing script of the flow bench |
 | `model/` | The Python model of the channel |
-| `benches/` | ngspice decks and bench parts (photodiode model, column line, the rest of the row, the bias network, line timing, ramp), the row bench's lines, and the d_cosim wrappers |
-| `scripts/` | Yosys synthesis, the gate netlist writer, the global count stimulus, the model bench and its record, the row bench, and the plots |
-| `signoff/` | The sign-off configurations of the channel and of the drawn core, the copy of the locked limits, the list of open items, and the corners of the crossing runs |
+| `benches/` | ngspice decks and bench parts (photodiode model, column line, the rest of the row, the bias network, line timing, ramp), the row bench's lines, the power bench's two parts and its whole-line reference, and the d_cosim wrappers |
+| `scripts/` | Yosys synthesis, the gate netlist writer for the synthesised and the routed logic, the global count stimulus, the power bench, the model bench and its record, the row bench, and the plots |
+| `signoff/` | The sign-off configurations of the channel and of the drawn core, the copy of the locked limits, the list of open items, the corners of the crossing runs, and the longer records outside CI |
 | `doc/` | The datasheet and its plots, the design review table and the design notes |
 | `tests/` | Tests of the scripts, their cases, and the planted faults |
