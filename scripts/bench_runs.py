@@ -61,19 +61,25 @@ def read_record(text, prefix, fields, error=RecordError):
     with the line 'PREFIX done' and hold every one of fields."""
     record = {}
     for line in text.splitlines():
-        if not line.startswith(prefix + " ") or "=" not in line:
-            continue
-        for word in line.split()[1:]:
-            name, _, value = word.partition("=")
-            try:
-                record[name] = float(value)
-            except ValueError:
-                raise error(f"unreadable {prefix} record: {line.strip()}") from None
-            if not math.isfinite(record[name]):
-                raise error(f"{prefix} record with a value that is not finite: {line.strip()}")
+        if line.startswith(prefix + " ") and "=" in line:
+            record.update(read_words(line, prefix, error))
     if f"{prefix} done" not in text:
         raise error(f"the {prefix} run did not finish")
     missing = [name for name in fields if name not in record]
     if missing:
         raise error(f"the {prefix} record has no {', '.join(missing)}")
     return record
+
+
+def read_words(line, prefix, error=RecordError):
+    """The name=value words of one record line after its prefix, each a finite number."""
+    words = {}
+    for word in line.split()[1:]:
+        name, _, value = word.partition("=")
+        try:
+            words[name] = float(value)
+        except ValueError:
+            raise error(f"unreadable {prefix} record: {line.strip()}") from None
+        if not math.isfinite(words[name]):
+            raise error(f"{prefix} record with a value that is not finite: {line.strip()}")
+    return words

@@ -233,7 +233,10 @@ def read_samples(text, count):
     found = {}
     for line in text.splitlines():
         if line.startswith("power_sample index="):
-            record = read_record(line + "\npower_sample done\n", "power_sample", ("index", "edge", *CHARGES))
+            record = bench_runs.read_words(line, "power_sample", PowerError)
+            missing = [name for name in ("index", "edge", *CHARGES) if name not in record]
+            if missing:
+                raise PowerError(f"a power_sample record has no {', '.join(missing)}")
             key = (int(record["index"]), int(record["edge"]))
             if key in found:
                 raise PowerError(f"the charges of sample {key[0]} are printed twice")

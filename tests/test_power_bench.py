@@ -290,3 +290,9 @@ def test_wire_charge_at_each_printed_edge():
     power_bench.add_wire_charges(found, edges, time, charge)
     assert found[(1, 1)]["q_wires"] == pytest.approx(1e-15 + 0.64 * 2e-15)
     assert found[(0, 1)]["q_wires"] == pytest.approx(9e-15, rel=1e-6)
+
+
+def test_sample_record_without_a_charge_fails():
+    text = "power_sample index=0 edge=0 q_logic=1 q_clock=0\npower_sample done\n"
+    with pytest.raises(power_bench.PowerError, match="no q_pins"):
+        power_bench.read_samples(text, 0)
