@@ -12,7 +12,7 @@ COSIM_BUILD := build/cosim
 IVERILOG := iverilog -g2012 -Wall
 
 .PHONY: all logic logic-bench cosim cosim-smoke stimulus convert signoff test crossings layout \
-	flow flow-bench model-record power-whole
+	flow flow-bench model-record power-whole gain-record
 
 all: logic flow cosim stimulus layout
 
@@ -146,12 +146,16 @@ cosim-smoke: cosim
 SIGNAL_FIRST_EDGE_NS := 3505
 COUNT_DELAY_NS := 1.0
 
+# The power bench runs at gain 1, so the count's pedestal must follow gain 1's
+# pedestal in benches/ramp_settings.sp.
+COUNT_PEDESTAL := 2
+
 stimulus: build/power/global_count.sp
 
 build/power/global_count.sp: scripts/global_count_pwl.py Makefile
 	@mkdir -p build/power
 	$(PYTHON) scripts/global_count_pwl.py $@ --first-edge-ns $(SIGNAL_FIRST_EDGE_NS) \
-		--delay-ns $(COUNT_DELAY_NS)
+		--delay-ns $(COUNT_DELAY_NS) --pedestal $(COUNT_PEDESTAL)
 
 # column core from the kit's device generators. the old GDS is removed first so that
 # a script that stops early leaves none behind.
@@ -176,9 +180,11 @@ signoff: all
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the model against the transistors at more column steps, every corner, outside CI
+# the model against the transistors at more column steps, every gain and corner, outside CI.
+# MODEL_RECORD_JOBS sets how many benches run at once.
 model-record: all
-	@$(PYTHON) scripts/model_record.py > build/model_record.log 2>&1; status=$$?; \
+	@$(PYTHON) scripts/model_record.py $(if $(MODEL_RECORD_JOBS),--jobs $(MODEL_RECORD_JOBS)) \
+		> build/model_record.log 2>&1; status=$$?; \
 		cat build/model_record.log; exit $$status
 
 # the power line in one transistor run, the reference for the power bench's two parts,
@@ -209,3 +215,19 @@ crossings: all
 	@cat build/crossings/status.txt
 	@grep -h -E '^[a-z_]+ [a-z_]+: |^row ' build/crossings/*.log > build/crossings/summary.txt || true
 	@cat build/crossings/summary.txt
+
+# the reset crossing at 8x: the dark bench's mismatch samples at every corner, and the
+# conversion and full-scale benches at the crossing corners, outside CI
+GAIN_RECORD := build/gain_record
+SAMPLE_CORNERS := tt ss_hot ss_cold ff_hot
+
+gain-record: all
+	@rm -rf $(GAIN_RECORD) && mkdir -p $(GAIN_RECORD)
+	@(for corner in $(SAMPLE_CORNERS); do echo "signoff/boncolumn.toml dark $$corner 30"; done; \
+		for corner in $(CROSSING_CORNERS); do for bench in conversion full_scale; do \
+		echo "signoff/crossings/crossings.toml $$bench $$corner 0"; done; done) | xargs -P 6 -n 4 sh -c \
+		'signoff sim $$0 $$1 --corner $$2 --samples $$3 --at gain=8 --out $(GAIN_RECORD)/$$1_$$2 \
+		> $(GAIN_RECORD)/$$1_$$2.log 2>&1; echo "$$1 $$2 exit $$?"' | sort > $(GAIN_RECORD)/status.txt
+	@cat $(GAIN_RECORD)/status.txt
+	@grep -h -E '^[a-z_]+ [a-z_]+ gain=|^row (gain|reset)' $(GAIN_RECORD)/*.log || true
+	$(PYTHON) scripts/reset_spread.py $(GAIN_RECORD)/dark_*

@@ -27,6 +27,7 @@ xstep vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
 
 * the ramp's shift setting, for the figures
 vdshift dshift 0 {d_shift}
+.csparam code_pedestal={pedestal} signal_pass={3.35u+signal_lead*10n} column_lsb={lsb}
 
 xlogic clk logic_rst_n reset_window signal_window d_cmp_dark d_cmp_step
 + dark9 dark8 dark7 dark6 dark5 dark4 dark3 dark2 dark1 dark0
@@ -49,7 +50,7 @@ let code_time = 14.4u
 .include line_checks.sp
 .control
 let supply = v(vdda)[0]
-let pedestal = 2
+let pedestal = code_pedestal
 
 * crossings on cmp, as the logic sees them
 meas tran t_reset_dark when v(cmp_dark)=$&half rise=1 td=1.5u
@@ -62,15 +63,20 @@ meas tran col_reset_step find v(col_step) at=$&t_reset_step
 meas tran col_signal_step find v(col_step) at=$&t_signal_step
 let step = col_reset_step - col_signal_step
 let step_mv = step * 1000
-let step_error_pct = 100 * ((code_step - pedestal) * 0.5m - step) / step
+let step_error_pct = 100 * ((code_step - pedestal) * column_lsb - step) / step
 
 * unquantised codes from the crossing times
-let exact_dark = pedestal + ((t_signal_dark - 3.35u) - (t_reset_dark - 1.5u)) / 10n
-let exact_step = pedestal + ((t_signal_step - 3.35u) - (t_reset_step - 1.5u)) / 10n
+let exact_dark = pedestal + ((t_signal_dark - signal_pass) - (t_reset_dark - 1.5u)) / 10n
+let exact_step = pedestal + ((t_signal_step - signal_pass) - (t_reset_step - 1.5u)) / 10n
+let dark_above_pedestal = exact_dark - pedestal
 
 * reset crossing on cmp in clocks from the window's opening. the logic sees it two edges
 * later, so 30 is the centre of the 64-clock window.
 let reset_count = (t_reset_dark - 1.5u) / 10n - v(dshift)[0]
+
+* edge 0 comes half a clock after the window opens, and a crossing is held from edge 1
+* to edge 60, since the counter loads 1 on edge 0 and saturates at 63 two edges later
+let reset_margin = min(reset_count - 0.5, 60.5 - reset_count)
 
 * FD peak during the transfer
 meas tran fd_peak_dark max v(fd_dark) from=2.2u to=2.9u
@@ -85,8 +91,8 @@ meas tran col_dark_at_signal find v(col_dark) at=$&t_signal_dark
 meas tran fd_step_at_reset find v(fd_step) at=$&t_reset_step
 meas tran fd_step_at_signal find v(fd_step) at=$&t_signal_step
 let follower_gain = step / (fd_step_at_reset - fd_step_at_signal)
-let droop_lsb = abs(fd_dark_at_signal - fd_dark_at_reset) * follower_gain / 0.5m
-let dark_col_shift_lsb = (col_dark_at_reset - col_dark_at_signal) / 0.5m
+let droop_lsb = abs(fd_dark_at_signal - fd_dark_at_reset) * follower_gain / column_lsb
+let dark_col_shift_lsb = (col_dark_at_reset - col_dark_at_signal) / column_lsb
 
 * settling of the step column at the earliest crossing: its move over the next 0.3 us,
 * less the dark column's, which carries the same droop
@@ -94,18 +100,22 @@ meas tran col_step_early find v(col_step) at=3.65u
 meas tran col_step_later find v(col_step) at=3.95u
 meas tran col_dark_early find v(col_dark) at=3.65u
 meas tran col_dark_later find v(col_dark) at=3.95u
-let settle_lsb = abs((col_step_early - col_step_later) - (col_dark_early - col_dark_later)) / 0.5m
+let settle_lsb = abs((col_step_early - col_step_later) - (col_dark_early - col_dark_later)) / column_lsb
 
 echo "held_state_mv = $&held_state_mv"
 echo "dark_code = $&code_dark"
 echo "step_code = $&code_step"
 echo "flag_errors_dark = $&flag_errors_dark"
 echo "flag_errors_step = $&flag_errors_step"
+let flag_errors = flag_errors_dark + flag_errors_step
+echo "flag_errors = $&flag_errors"
 echo "step_mv = $&step_mv"
 echo "step_error_pct = $&step_error_pct"
 echo "dark_exact_lsb = $&exact_dark"
 echo "step_exact_lsb = $&exact_step"
+echo "dark_above_pedestal_lsb = $&dark_above_pedestal"
 echo "reset_count = $&reset_count"
+echo "reset_margin_clocks = $&reset_margin"
 echo "fd_peak_margin_v = $&fd_peak_margin_v"
 echo "droop_lsb = $&droop_lsb"
 echo "dark_col_shift_lsb = $&dark_col_shift_lsb"

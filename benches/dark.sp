@@ -21,6 +21,9 @@ xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
 xdark vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
 + fd line_top col cmp d_cmp 0 lit_column electrons=0
 
+.csparam code_pedestal={pedestal} signal_pass={3.35u+signal_lead*10n}
+vdshift dshift 0 {d_shift}
+
 * the image's second column sees no crossing
 aidle [0] [d_idle] idle_bridge
 .model idle_bridge adc_bridge(in_low=0.5 in_high=0.5)
@@ -33,7 +36,7 @@ xlogic clk logic_rst_n reset_window signal_window d_cmp d_idle
 + vddd 0 logic_pair
 
 .control
-save cmp vddd ramp vdda xdark.xchannel.xcore.top xdark.xchannel.xcore.bottom
+save dshift cmp vddd ramp vdda xdark.xchannel.xcore.top xdark.xchannel.xcore.bottom
 + xrest_core.top xrest_core.bottom
 + dark9 dark8 dark7 dark6 dark5 dark4 dark3 dark2 dark1 dark0 valid_dark overrange_dark reset_miss_dark
 tran 1n 4.4u 0 5n
@@ -43,7 +46,7 @@ let code_time = 4.35u
 .endc
 .include line_checks.sp
 .control
-let pedestal = 2
+let pedestal = code_pedestal
 
 * latched code, once valid
 let latched = code_dark
@@ -56,12 +59,14 @@ end
 * unquantised code from cmp's edges
 meas tran t_reset when v(cmp)=$&half rise=1 td=1.5u
 meas tran t_signal when v(cmp)=$&half rise=1 td=3.3u
-let exact = pedestal + ((t_signal - 3.35u) - (t_reset - 1.5u)) / 10n
+let exact = pedestal + ((t_signal - signal_pass) - (t_reset - 1.5u)) / 10n
 let agreement = abs(latched - exact)
+let reset_count = (t_reset - 1.5u) / 10n - v(dshift)[0]
 
 echo "held_state_mv = $&held_state_mv"
 echo "dark_code_lsb = $&exact"
 echo "latched_code = $&latched"
 echo "code_agreement_lsb = $&agreement"
+echo "reset_count = $&reset_count"
 .endc
 .end

@@ -23,6 +23,8 @@ xfull vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
 + fd line_top col cmp d_cmp 0 lit_column electrons={full_electrons}
 + per_kelvin={full_per_kelvin} per_volt={full_per_volt}
 
+.csparam code_pedestal={pedestal} signal_pass={3.35u+signal_lead*10n} column_lsb={lsb}
+
 * the image's second column sees no crossing
 aidle [0] [d_idle] idle_bridge
 .model idle_bridge adc_bridge(in_low=0.5 in_high=0.5)
@@ -45,7 +47,7 @@ let code_time = 14.55u
 .endc
 .include line_checks.sp
 .control
-let pedestal = 2
+let pedestal = code_pedestal
 let code = code_full
 let flags = flag_errors_full
 
@@ -60,8 +62,8 @@ meas tran col_reset find v(col) at=$&t_reset
 meas tran col_signal find v(col) at=$&t_signal
 let step = col_reset - col_signal
 let step_mv = step * 1e3
-let full_scale_error_pct = 100 * ((code - pedestal) * 0.5m - step) / step
-let exact = pedestal + ((t_signal - 3.35u) - (t_reset - 1.5u)) / 10n
+let full_scale_error_pct = 100 * ((code - pedestal) * column_lsb - step) / step
+let exact = pedestal + ((t_signal - signal_pass) - (t_reset - 1.5u)) / 10n
 
 * common mode of the preamplifier inputs where the ramp meets the held node, and the
 * comparator's delay there against the reset crossing's

@@ -7,11 +7,24 @@
 + second_valid second_overrange second_reset_miss
 + vddd vss
 
-abridge [clk logic_rst_n reset_window signal_window]
-+ [d_clk d_rst_n d_reset_window d_signal_window] to_logic
+* global counter's pedestal, one DC level a bit
+* Five bits would silently wrap a pedestal outside 0 to 31 or round one that is not
+* whole, so high_level divides by zero for either and the run stops.
+.param high_level={vddd/(pedestal >= 0 && pedestal <= 31 && pedestal == floor(pedestal))}
+vpedestal4 pedestal4 vss {high_level*(floor(pedestal/16)-2*floor(pedestal/32))}
+vpedestal3 pedestal3 vss {high_level*(floor(pedestal/8)-2*floor(pedestal/16))}
+vpedestal2 pedestal2 vss {high_level*(floor(pedestal/4)-2*floor(pedestal/8))}
+vpedestal1 pedestal1 vss {high_level*(floor(pedestal/2)-2*floor(pedestal/4))}
+vpedestal0 pedestal0 vss {high_level*(floor(pedestal)-2*floor(pedestal/2))}
+
+abridge [clk logic_rst_n reset_window signal_window
++ pedestal4 pedestal3 pedestal2 pedestal1 pedestal0]
++ [d_clk d_rst_n d_reset_window d_signal_window
++ d_pedestal4 d_pedestal3 d_pedestal2 d_pedestal1 d_pedestal0] to_logic
 .model to_logic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=10p fall_delay=10p)
 
-alogic [d_clk d_rst_n d_reset_window d_signal_window d_cmp_first d_cmp_second]
+alogic [d_clk d_rst_n d_reset_window d_signal_window d_cmp_first d_cmp_second
++ d_pedestal4 d_pedestal3 d_pedestal2 d_pedestal1 d_pedestal0]
 + [d_first9 d_first8 d_first7 d_first6 d_first5 d_first4 d_first3 d_first2 d_first1 d_first0
 + d_first_valid d_first_overrange d_first_reset_miss
 + d_second9 d_second8 d_second7 d_second6 d_second5 d_second4 d_second3 d_second2

@@ -26,11 +26,11 @@ vs1 s1 0 {vdd}
 vs2 s2 0 0
 
 * FD floats in use. a noiseless 1 Tohm sets its DC level and adds nothing. FD sits at
-* its reset level for the dark pixel and 0.6 V lower after a full-scale transfer, where
-* its junctions leak more.
+* its reset level for the dark pixel and 0.6 V / gain lower after a full-scale transfer,
+* where its junctions leak more.
 vfd_level fd_level 0 {vdd-0.6}
 rfd_level fd_level fd 1e12 noisy=0
-.csparam fd_full_scale={vdd-1.2}
+.csparam fd_full_scale={vdd-0.6-0.6/gain}
 
 xdiode pd 0 photodiode electrons=0
 xpixel vdda vrd rst_n tx sel pd fd pixel_out 0 pixel
@@ -49,7 +49,7 @@ lhold out top 1e12
 vramp ramp_drive 0 dc {v_az} ac 1
 rramp ramp_drive ramp {(ramp_buffer_r + ramp_line_r/2)/2}
 
-.csparam g_net={g_net}
+.csparam g_net={g_net} column_lsb_uv={lsb*1e6} code_pedestal={pedestal} signal_pass={3.35u+signal_lead*10n}
 
 .control
 
@@ -57,10 +57,10 @@ rramp ramp_drive ramp {(ramp_buffer_r + ramp_line_r/2)/2}
 let kelvin = $temp + 273.15
 let ktc_uv = sqrt(1.380649e-23 * kelvin / 250f) * 1e6
 
-* decision intervals. the two ramps start at v_top 1.85 us apart, and code 1023 lies
-* 1021 clocks above the pedestal of 2.
-let interval_dark = 3.35u - 1.50u
-let interval_full_scale = interval_dark + (1023 - 2) * 10n
+* decision intervals. the two ramps pass v_top 1.85 us apart, plus the signal ramp's lead,
+* and code 1023 lies 1023 - P clocks above the pedestal P.
+let interval_dark = signal_pass - 1.50u
+let interval_full_scale = interval_dark + (1023 - code_pedestal) * 10n
 
 echo "noise is an estimate from .noise of the schematic, with estimated wire loads on the core, plus kTC on C_H, not a transient noise run"
 echo "ktc_uv = $&ktc_uv"
@@ -77,9 +77,11 @@ let gain_low = onoise_spectrum[80] / inoise_spectrum[80]
 let cds = 4 * sin(pi * frequency * interval_dark)^2
 let shaped_total = integ(out_psd * cds)
 let chain_dark = sqrt(shaped_total[length(shaped_total) - 1]) / gain_low / g_net * 1e6
-let noise_lsb = sqrt(chain_dark^2 + ktc_uv^2) / 500
+let noise_uv = sqrt(chain_dark^2 + ktc_uv^2)
+let noise_lsb = noise_uv / column_lsb_uv
 echo "chain_uv = $&chain_dark"
 echo "preamp_gain = $&gain_low"
+echo "noise_uv = $&noise_uv"
 echo "noise_lsb = $&noise_lsb"
 
 * full-scale pixel, FD at its full-scale level
@@ -91,8 +93,10 @@ let gain_low = onoise_spectrum[80] / inoise_spectrum[80]
 let cds = 4 * sin(pi * frequency * interval_full_scale)^2
 let shaped_total = integ(out_psd * cds)
 let chain_full_scale = sqrt(shaped_total[length(shaped_total) - 1]) / gain_low / g_net * 1e6
-let full_scale_lsb = sqrt(chain_full_scale^2 + ktc_uv^2) / 500
+let noise_full_scale_uv = sqrt(chain_full_scale^2 + ktc_uv^2)
+let full_scale_lsb = noise_full_scale_uv / column_lsb_uv
 echo "chain_full_scale_uv = $&chain_full_scale"
+echo "noise_full_scale_uv = $&noise_full_scale_uv"
 echo "noise_full_scale_lsb = $&full_scale_lsb"
 .endc
 .end

@@ -17,12 +17,12 @@ RESET_EDGES = 64
 SIGNAL_EDGES = 1100
 
 # code
-LSB = 0.5e-3
+UNITY_LSB = 0.5e-3
 FULL_CODE = 1023
-PEDESTAL = 2
 COUNTER_TOP = 63
 
 # what the core runs must hold
+SETTINGS = ("v_az", "v_top", "lsb_step", "d_shift", "gain", "pedestal")
 SWEEP_POINTS = 57
 DRIFT_POINTS = 2
 MIN_LEVELS = 3
@@ -67,6 +67,9 @@ def read_block_runs(text):
     for kind, count in wanted.items():
         if len(runs[kind]) != count:
             raise BlockRunError(f"{len(runs[kind])} {kind} records, {count} expected")
+    missing = [name for name in SETTINGS if name not in runs["settings"][0]]
+    if missing:
+        raise BlockRunError(f"the settings record has no {', '.join(missing)}")
     if len(runs["level"]) < MIN_LEVELS:
         raise BlockRunError(f"{len(runs['level'])} common-mode levels, {MIN_LEVELS} or more expected")
     for level in runs["level"]:
@@ -163,6 +166,8 @@ class Channel:
     v_top: float
     lsb_step: float
     d_shift: float
+    lsb: float
+    pedestal: int
     column_drop: np.ndarray
     held_drop: np.ndarray
     held_reset: float
@@ -211,6 +216,7 @@ class Channel:
         comparator = Comparator.fit([level["cm"] for level in levels], steps)
         return cls(
             v_az=settings["v_az"], v_top=settings["v_top"], lsb_step=settings["lsb_step"], d_shift=settings["d_shift"],
+            lsb=UNITY_LSB / settings["gain"], pedestal=round(settings["pedestal"]),
             column_drop=drop, held_drop=tops[0] - tops, held_reset=held_reset,
             fall_levels=np.array([level["top"] for level in levels]),
             fall=np.array([level["zero_clocks"] for level in levels]) * settings["lsb_step"],
@@ -268,15 +274,14 @@ class Channel:
         """Index of the first clock edge of the window that samples cmp high."""
         return int(np.ceil((decision - cls.first_edge(window_open)) / CLOCK))
 
-    @staticmethod
-    def hold_and_go(reset_edge, signal_edge):
+    def hold_and_go(self, reset_edge, signal_edge):
         """The code that the counter and the global-count latch give, with its flag."""
         if reset_edge <= 0 or reset_edge >= RESET_EDGES:
             return 0, "reset_miss"
         if signal_edge >= SIGNAL_EDGES:
             return FULL_CODE, "overrange"
         carry_edge = signal_edge + COUNTER_TOP - reset_edge
-        global_count = carry_edge - (COUNTER_TOP - PEDESTAL)
+        global_count = carry_edge - (COUNTER_TOP - self.pedestal)
         return int(np.clip(global_count, 0, FULL_CODE)), ""
 
     def windows(self):
@@ -298,16 +303,17 @@ class Channel:
 
     def exact_code(self, column_step):
         """The code before either crossing is rounded to a clock edge."""
-        return PEDESTAL + (self.signal_decision(column_step) - SIGNAL_RAMP_START
-                           - self.reset_decision() + RESET_RAMP_START) / CLOCK
+        return self.pedestal + (self.signal_decision(column_step) - SIGNAL_RAMP_START
+                                - self.reset_decision() + RESET_RAMP_START) / CLOCK
 
 
-def transitions(channel, low=-8 * LSB, high=(FULL_CODE + 40) * LSB):
+def transitions(channel):
     """Column step at which each code from 1 to 1023 is first reached.
 
     A code rises where the signal decision passes a clock edge, so each transition is
     the root of the decision time against that edge's time.
     """
+    low, high = -(channel.pedestal + 6) * channel.lsb, (FULL_CODE + 40) * channel.lsb
     reset_open, signal_open = channel.windows()
     reset_edge = channel.synchroniser_edge(channel.reset_decision(), reset_open)
     if reset_edge <= 0 or reset_edge >= RESET_EDGES:
@@ -319,7 +325,7 @@ def transitions(channel, low=-8 * LSB, high=(FULL_CODE + 40) * LSB):
     first = channel.first_edge(signal_open)
     levels = np.full(FULL_CODE + 1, np.nan)
     for code in range(1, FULL_CODE + 1):
-        edge_time = first + (code - PEDESTAL + reset_edge - 1) * CLOCK
+        edge_time = first + (code - channel.pedestal + reset_edge - 1) * CLOCK
         if not decisions[0] < edge_time < decisions[-1]:
             raise ValueError(f"code {code} is not reached inside the sweep")
         levels[code] = brentq(lambda step: channel.signal_decision(step) - edge_time, low, high, xtol=1e-9)

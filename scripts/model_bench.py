@@ -12,6 +12,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from bench_runs import BENCHES, deck, logic_pair, simulate  # noqa: E402
 from model import channel  # noqa: E402
 
+GAINS = (1, 2, 4, 8)
+
 
 class LineError(ValueError):
     pass
@@ -38,23 +40,46 @@ def read_line(text):
     return columns
 
 
+def read_gain():
+    """The analog gain of the run, 1 unless the sign-off tool sets another."""
+    text = os.environ.get("SIGNOFF_GAIN", "1")
+    try:
+        gain = float(text)
+    except ValueError:
+        gain = None
+    if gain not in GAINS:
+        raise SystemExit(f"SIGNOFF_GAIN={text} is not one of the gains {', '.join(map(str, GAINS))}")
+    return int(gain)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--small-step", type=float, default=0.1)
-    parser.add_argument("--large-step", type=float, default=0.48)
+    parser.add_argument("--small-step", type=float)
+    parser.add_argument("--large-step", type=float)
     arguments = parser.parse_args()
 
+    gain = read_gain()
+    small_step = 0.1 / gain if arguments.small_step is None else arguments.small_step
+    large_step = 0.48 / gain if arguments.large_step is None else arguments.large_step
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 
-    core_runs = deck(folder, "core_runs", "model core runs", [header, netlist, BENCHES / "model" / "core_runs.sp"])
+    # The header's gain comes ahead of ramp_settings.sp, whose default would win, so
+    # every deck ends with the gain once more.
+    gain_settings = folder / "gain_settings.sp"
+    gain_settings.write_text(f".param gain={gain}\n")
+
+    core_runs = deck(folder, "core_runs", "model core runs",
+                     [header, netlist, BENCHES / "model" / "core_runs.sp", gain_settings])
     runs = channel.read_block_runs(simulate(core_runs, folder))
+    if runs["settings"][0]["gain"] != gain:
+        raise SystemExit(f"the core runs took the gain {runs['settings'][0]['gain']:g}, not {gain}")
     model = channel.Channel.from_block_runs(runs)
 
     settings = folder / "line_settings.sp"
-    settings.write_text(f".param small_step={arguments.small_step} large_step={arguments.large_step}\n")
+    settings.write_text(f".param small_step={small_step:.9g} large_step={large_step:.9g}\n")
     line = deck(folder, "line", "model transistor line",
-                [header, netlist, logic_pair(folder), BENCHES / "model" / "line.sp", settings])
+                [header, netlist, logic_pair(folder), BENCHES / "model" / "line.sp", settings, gain_settings])
     columns = read_line(simulate(line, folder))
 
     levels = channel.transitions(model)
@@ -63,6 +88,8 @@ def main():
     small_model, large_model = model.code(small["step"]), model.code(large["step"])
 
     figures = {
+        "gain": gain,
+        "pedestal": model.pedestal,
         "inl_lsb": max(abs(inl)),
         "inl_signed_lsb": channel.worst(inl),
         "dnl_lsb": max(abs(dnl)),
@@ -81,6 +108,7 @@ def main():
         "ramp_share": model.far_share(),
         "net_gain": model.hold_coupling() / model.far_share(),
         "delay_reset_ns": model.crossing_delay(model.v_top - float(model.ramp_fall(model.held_reset))) * 1e9,
+        "reset_fall_clocks": float(model.ramp_fall(model.held_reset)) / model.lsb_step,
         "delay_span_ns": (max(model.delay) - min(model.delay)) * 1e9,
         "step_levels_fitted": len(model.comparator.levels),
         "retried_passes": len(runs["retry"]),

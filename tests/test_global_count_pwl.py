@@ -41,6 +41,14 @@ def test_count_reads_edge_less_61():
     assert counts[1083] == 1022 and counts[1084] == 1023 and counts[1099] == 1023
 
 
+def test_pedestal_moves_the_start():
+    counts = global_count_pwl.counts(1100, pedestal=14)
+    assert counts[:50] == [0] * 50
+    assert counts[50] == 1 and counts[149] == 100
+    assert counts[1071] == 1022 and counts[1072] == 1023
+    assert counts[1100] == 1023 and counts[1101] == 0
+
+
 def test_full_scale_held_one_edge_then_zero():
     counts = global_count_pwl.counts(1100)
     assert counts[1100] == 1023
@@ -54,6 +62,15 @@ def test_deck_levels_follow_clock_edges():
     assert levels_at(text, FIRST + 62 * 10 + 5) == 1
     assert levels_at(text, FIRST + 161 * 10 + 5) == 100
     assert levels_at(text, FIRST + 162 * 10 + 5) == 101
+    assert levels_at(text, FIRST + 1100 * 10 + 5) == 1023
+    assert levels_at(text, FIRST + 1101 * 10 + 5) == 0
+
+
+def test_deck_levels_at_another_pedestal():
+    text = global_count_pwl.deck(FIRST * 1e-9, 10e-9, 1100, pedestal=14)
+    assert levels_at(text, FIRST + 49 * 10 + 5) == 0
+    assert levels_at(text, FIRST + 50 * 10 + 5) == 1
+    assert levels_at(text, FIRST + 149 * 10 + 5) == 100
     assert levels_at(text, FIRST + 1100 * 10 + 5) == 1023
     assert levels_at(text, FIRST + 1101 * 10 + 5) == 0
 
@@ -93,8 +110,21 @@ def test_command_line_defaults_match_the_signal_window(tmp_path):
     assert min(change_times(text)) == pytest.approx(FIRST + 62 * 10 + 1.0)
 
 
+@pytest.mark.parametrize("pedestal", [0, 14, 31])
+def test_command_line_pedestal(tmp_path, pedestal):
+    output = tmp_path / "out.sp"
+    subprocess.run([sys.executable, str(SCRIPT), str(output), "--pedestal", str(pedestal)], check=True)
+    text = output.read_text()
+    assert text == global_count_pwl.deck(FIRST * 1e-9, 10e-9, 1100, pedestal=pedestal)
+    assert min(change_times(text)) == pytest.approx(FIRST + (64 - pedestal) * 10 + 1.0)
+
+
 @pytest.mark.parametrize("arguments", [
     ["--window-edges", "40"],
+    ["--pedestal", "31", "--window-edges", "32"],
+    ["--pedestal", "32"],
+    ["--pedestal", "-1"],
+    ["--pedestal", "2.5"],
     ["--period-ns", "0"],
     ["--period-ns", "ten"],
     ["--period-ns", "nan"],

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -11,22 +12,23 @@ import model_bench  # noqa: E402
 
 V_AZ = 0.8
 COUPLING = 0.96
-LSB_STEP = COUPLING * channel.LSB
-V_TOP = V_AZ + 31 * LSB_STEP
 OVERDRIVES = [1e-3, 2e-3, 4e-3, 8e-3, 16e-3, 32e-3]
 
 
-def ideal_records(coupling=COUPLING, tau=50e-9, swing=5e-3, threshold=0.5e-3, latency=10e-9, drop_sign=1.0):
+def ideal_records(coupling=COUPLING, tau=50e-9, swing=5e-3, threshold=0.5e-3, latency=10e-9, drop_sign=1.0,
+                  gain=1, pedestal=2):
     """Core-run records of a channel with linear coupling, no feedthrough and a comparator that
     is the same at every common mode, so that its delay cancels between the crossings."""
-    lines = [f"model_run settings v_az={V_AZ} v_top={V_TOP} lsb_step={LSB_STEP} d_shift=15"]
+    lsb_step = COUPLING * channel.UNITY_LSB / gain
+    v_top = V_AZ + 31 * lsb_step
+    lines = [f"model_run settings v_az={V_AZ} v_top={v_top} lsb_step={lsb_step} d_shift=15 gain={gain} pedestal={pedestal}"]
     lines += [f"model_run drift level={level} rate=0" for level in (V_AZ, V_AZ - 0.53)]
     for k in range(channel.SWEEP_POINTS):
         column = 1.5 - 0.01 * k
         lines.append(f"model_run sweep col={column} top={V_AZ - drop_sign * coupling * 0.01 * k}")
-    for drop in (0, 0.14, 0.28, 0.42, 0.555):
+    for drop in (0, 0.14 / gain, 0.28 / gain, 0.42 / gain, 0.555 / gain):
         top = V_AZ - coupling * drop
-        clocks = (V_TOP - top) / LSB_STEP
+        clocks = (v_top - top) / lsb_step
         lines.append(f"model_run level drop={drop} col={1.5 - drop} top={top} cm={top} share=1 zero_clocks={clocks} ramp_delay=1e-9")
         for overdrive in OVERDRIVES:
             delay = channel.Comparator.step_delay(overdrive, tau, swing, threshold, latency)
@@ -35,16 +37,20 @@ def ideal_records(coupling=COUPLING, tau=50e-9, swing=5e-3, threshold=0.5e-3, la
     return "\n".join(lines) + "\n"
 
 
+def ideal_channel():
+    return channel.Channel.from_block_runs(channel.read_block_runs(ideal_records()))
+
+
 @pytest.fixture(scope="module")
 def ideal():
-    return channel.Channel.from_block_runs(channel.read_block_runs(ideal_records()))
+    return ideal_channel()
 
 
 def test_ideal_channel_codes_a_known_step(ideal):
     # neither crossing sits on a clock edge
     assert ideal.code(0.1001) == 202
     assert ideal.code(0.1006) == 203
-    assert ideal.code(0.0) == channel.PEDESTAL
+    assert ideal.code(0.0) == ideal.pedestal
     assert ideal.code(0.5001) == 1002
 
 
@@ -52,7 +58,35 @@ def test_ideal_channel_has_no_inl(ideal):
     inl, dnl, width = channel.linearity(channel.transitions(ideal))
     assert max(abs(inl)) < 0.01
     assert max(abs(dnl)) < 0.01
-    assert width == pytest.approx(channel.LSB, rel=1e-4)
+    assert width == pytest.approx(channel.UNITY_LSB, rel=1e-4)
+
+
+@pytest.mark.parametrize("gain", [2, 8])
+def test_gain_narrows_the_lsb(gain):
+    channel_at_gain = channel.Channel.from_block_runs(channel.read_block_runs(ideal_records(gain=gain)))
+    _, _, width = channel.linearity(channel.transitions(channel_at_gain))
+    assert channel_at_gain.lsb == channel.UNITY_LSB / gain
+    assert width == pytest.approx(channel.UNITY_LSB / gain, rel=1e-4)
+    # a hair above 200 LSB, so that neither crossing sits on a clock edge
+    assert channel_at_gain.code(0.1001 / gain) == 200 + channel_at_gain.pedestal
+
+
+def test_pedestal_shifts_every_code():
+    raised = channel.Channel.from_block_runs(channel.read_block_runs(ideal_records(pedestal=7)))
+    assert raised.pedestal == 7
+    assert raised.code(0.0) == 7
+    assert raised.code(0.1001) == 207
+    assert raised.code(0.5001) == 1007
+    assert raised.exact_code(0.1) == pytest.approx(207, abs=0.01)
+    levels = channel.transitions(raised)
+    assert levels[207] == pytest.approx(channel.transitions(ideal_channel())[202], abs=1e-7)
+
+
+@pytest.mark.parametrize("name", ["gain", "pedestal"])
+def test_settings_without_gain_or_pedestal_fail(name):
+    text = re.sub(rf" {name}=\S+", "", ideal_records())
+    with pytest.raises(channel.BlockRunError, match=name):
+        channel.read_block_runs(text)
 
 
 def test_half_coupling_halves_the_code():
@@ -109,8 +143,8 @@ def test_worst_picks_the_largest_magnitude_in_either_order(values, expected):
 def test_linearity_finds_the_bow_in_either_direction():
     codes = np.arange(channel.FULL_CODE + 1)
     for sign in (1, -1):
-        bow = sign * 0.8 * np.sin(np.pi * (codes - 1) / (channel.FULL_CODE - 1)) * channel.LSB
-        levels = (codes - 1.5) * channel.LSB + bow
+        bow = sign * 0.8 * np.sin(np.pi * (codes - 1) / (channel.FULL_CODE - 1)) * channel.UNITY_LSB
+        levels = (codes - 1.5) * channel.UNITY_LSB + bow
         inl, _, _ = channel.linearity(levels)
         assert channel.worst(inl) == pytest.approx(sign * 0.8, abs=0.01)
 
@@ -174,3 +208,17 @@ def test_line_records_are_read():
 def test_broken_line_records_fail(broken):
     with pytest.raises(model_bench.LineError):
         model_bench.read_line(broken)
+
+
+def test_gain_is_one_unless_set(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_GAIN", raising=False)
+    assert model_bench.read_gain() == 1
+    monkeypatch.setenv("SIGNOFF_GAIN", "8")
+    assert model_bench.read_gain() == 8
+
+
+@pytest.mark.parametrize("text", ["3", "16", "0", "", "eight", "nan"])
+def test_other_gains_are_refused(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_GAIN", text)
+    with pytest.raises(SystemExit):
+        model_bench.read_gain()

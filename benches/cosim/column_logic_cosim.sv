@@ -6,7 +6,7 @@
 // so no port may be wider than 32 bits. d_cosim maps its first listed node
 // to the leftmost bit, so every vector runs from 0 in the listed order.
 module column_logic_cosim (
-  input  logic [0:5]  inputs,
+  input  logic [0:10] inputs,
   output logic [0:12] first_column,
   output logic [0:12] second_column,
   output logic [0:9]  global_count
@@ -17,6 +17,7 @@ module column_logic_cosim (
   logic rst_n;
   logic reset_window;
   logic signal_window;
+  logic [4:0] pedestal;
 
   // vvp starts with every input already at 0, so a reset held from time 0
   // never makes an edge. rst_n is held high for 1 ps to give the resets one.
@@ -26,12 +27,14 @@ module column_logic_cosim (
   assign rst_n         = inputs[1] | power_up;
   assign reset_window  = inputs[2];
   assign signal_window = inputs[3];
+  assign pedestal      = inputs[6:10];
 
   // ngspice may step back in time after Icarus has run ahead, which d_cosim
   // can't undo, so the count loads on the clock edge itself here
   global_counter #(.Arrival(0.0)) counter (
     .clk          (clk),
     .signal_window(signal_window),
+    .pedestal     (pedestal),
     .count        (global_count)
   );
 

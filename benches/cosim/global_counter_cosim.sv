@@ -1,7 +1,7 @@
 `timescale 1ps / 1ps
 
 module global_counter_cosim (
-  input  logic [0:1] inputs,
+  input  logic [0:6] inputs,
   output logic [0:9] outputs
 );
 
@@ -10,6 +10,7 @@ module global_counter_cosim (
   global_counter #(.Arrival(0.0)) counter (
     .clk          (inputs[0]),
     .signal_window(inputs[1]),
+    .pedestal     (inputs[2:6]),
     .count        (outputs)
   );
 

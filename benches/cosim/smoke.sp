@@ -1,6 +1,6 @@
 boncolumn d_cosim smoke test, a dark column and a 100 LSB step in one line
 
-.param vddd=1.2 d_shift=15
+.param vddd=1.2 d_shift=15 pedestal=2
 .include ../line_timing.sp
 
 xcontrols clk rst_n reset_window signal_window 0 logic_controls
@@ -18,16 +18,26 @@ vstep step_drive 0 pwl(0 0 1.9677u 0 1.9679u {vddd} 2.300u {vddd} 2.3002u 0
 rstep step_drive cmp_step 200
 cstep cmp_step 0 10f
 
+* global counter's pedestal, one DC level a bit
+vpedestal4 pedestal4 0 {vddd*(floor(pedestal/16)-2*floor(pedestal/32))}
+vpedestal3 pedestal3 0 {vddd*(floor(pedestal/8)-2*floor(pedestal/16))}
+vpedestal2 pedestal2 0 {vddd*(floor(pedestal/4)-2*floor(pedestal/8))}
+vpedestal1 pedestal1 0 {vddd*(floor(pedestal/2)-2*floor(pedestal/4))}
+vpedestal0 pedestal0 0 {vddd*(floor(pedestal)-2*floor(pedestal/2))}
+
 * into the logic
 * The threshold band is closed because an unknown on clk makes two posedges.
-abridge [clk rst_n reset_window signal_window cmp_dark cmp_step]
-+ [d_clk d_rst_n d_reset_window d_signal_window d_cmp_dark d_cmp_step] to_logic
+abridge [clk rst_n reset_window signal_window cmp_dark cmp_step
++ pedestal4 pedestal3 pedestal2 pedestal1 pedestal0]
++ [d_clk d_rst_n d_reset_window d_signal_window d_cmp_dark d_cmp_step
++ d_pedestal4 d_pedestal3 d_pedestal2 d_pedestal1 d_pedestal0] to_logic
 .model to_logic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
 
 * global counter and both columns in one Icarus image
 * The image path is taken from the working directory, so the deck runs from
 * the project root.
-alogic [d_clk d_rst_n d_reset_window d_signal_window d_cmp_dark d_cmp_step]
+alogic [d_clk d_rst_n d_reset_window d_signal_window d_cmp_dark d_cmp_step
++ d_pedestal4 d_pedestal3 d_pedestal2 d_pedestal1 d_pedestal0]
 + [d_dark9 d_dark8 d_dark7 d_dark6 d_dark5 d_dark4 d_dark3 d_dark2 d_dark1 d_dark0
 + d_dark_valid d_dark_overrange d_dark_reset_miss
 + d_step9 d_step8 d_step7 d_step6 d_step5 d_step4 d_step3 d_step2 d_step1 d_step0

@@ -23,6 +23,8 @@ vprobe_az probe_az 0 {v_az}
 vprobe_top probe_top 0 {v_top}
 vprobe_step probe_step 0 {lsb_step}
 vprobe_shift probe_shift 0 {d_shift}
+vprobe_gain probe_gain 0 {gain}
+vprobe_pedestal probe_pedestal 0 {pedestal}
 
 * s1 from 50 ns, held closed past the line's end so that the lowest level's crossing
 * comes before it opens, and s2 over 0.4 to 1.4 us, both through the line's local buffers
@@ -64,6 +66,7 @@ xload q qn 0 cmp vddd vddd 0 sg13g2_dfrbp_1
 
 .control
 save v(ramp) v(xcore.top) v(col) v(cmp) v(vddd) v(probe_az) v(probe_top) v(probe_step) v(probe_shift)
++ v(probe_gain) v(probe_pedestal)
 
 * sweep: the held node against the column with the ramp above it, and the
 * held node's drift at both ends of the range
@@ -90,9 +93,12 @@ let value = v(probe_step)[0]
 set lsb_step = "$&value"
 let value = v(vddd)[0] / 2
 set half = "$&value"
+let value = v(probe_gain)[0]
+set gain = "$&value"
 let v_az = v(probe_az)[0]
 let d_shift = v(probe_shift)[0]
-echo "model_run settings v_az=$&v_az v_top=$ramp_top lsb_step=$lsb_step d_shift=$&d_shift"
+let pedestal = v(probe_pedestal)[0]
+echo "model_run settings v_az=$&v_az v_top=$ramp_top lsb_step=$lsb_step d_shift=$&d_shift gain=$gain pedestal=$&pedestal"
 meas tran drift_start find v(xcore.top) at=2.4u
 meas tran drift_end find v(xcore.top) at=4.9u
 let droop_high = (drift_end - drift_start) / 2.5u
@@ -113,27 +119,32 @@ destroy all
 
 * at each common mode: the held level and the signal ramp's crossing at the line's
 * slope from the ramp's top, then the delay after a step of overdrive
+* The drops are those of full scale at unity gain. The column takes each divided by the
+* gain, so that the ramp meets it after the same number of clocks at every gain.
 foreach drop 0 0.12 0.24 0.36 0.46 0.555
-  alterparam col_drop=$drop
+  let column_drop = $drop / $gain
+  set column_drop = "$&column_drop"
+  let clocks = $drop * 2100 + 150
+  alterparam col_drop=$column_drop
   alterparam col_rate=1
   alterparam sweep_start=40u
   alterparam ramp_hold=$ramp_top
   alterparam fall_start=3.35u
-  alterparam fall_clocks=1300
+  alterparam fall_clocks=$&clocks
   alterparam step_time=40u
   alterparam step_size=0
   reset
-  let stop = 3.35u + ($drop * 2100 + 150) * 10n
+  let stop = 3.35u + clocks * 10n
   tran 1n $&stop 0 5n
   let reached = time[length(time) - 1]
   if reached lt $&stop - 1n
-    echo "model_run retry pass=level drop=$drop"
+    echo "model_run retry pass=level drop=$column_drop"
     reset
     option method=gear
     tran 1n $&stop 0 5n
     let reached = time[length(time) - 1]
     if reached lt $&stop - 1n
-      echo "model_run short pass=level drop=$drop"
+      echo "model_run short pass=level drop=$column_drop"
     end
     option method=trap
   end
@@ -150,7 +161,7 @@ foreach drop 0 0.12 0.24 0.36 0.46 0.555
   let share = ($ramp_top - held_level) / ($ramp_top - ramp_zero)
   let ramp_delay = t_cmp - t_zero
   let zero_clocks = (t_zero - 3.35u) / 10n
-  echo "model_run level drop=$drop col=$&col_level top=$&held_level cm=$&cm_level share=$&share zero_clocks=$&zero_clocks ramp_delay=$&ramp_delay"
+  echo "model_run level drop=$column_drop col=$&col_level top=$&held_level cm=$&cm_level share=$&share zero_clocks=$&zero_clocks ramp_delay=$&ramp_delay"
   let hold = held_level + 40 * $lsb_step
   set hold = "$&hold"
   set share = "$&share"
@@ -162,13 +173,13 @@ foreach drop 0 0.12 0.24 0.36 0.46 0.555
   tran 1n 2.8u 0 5n
   let reached = time[length(time) - 1]
   if reached lt 2.8u - 1n
-    echo "model_run retry pass=margin drop=$drop"
+    echo "model_run retry pass=margin drop=$column_drop"
     reset
     option method=gear
     tran 1n 2.8u 0 5n
     let reached = time[length(time) - 1]
     if reached lt 2.8u - 1n
-      echo "model_run short pass=margin drop=$drop"
+      echo "model_run short pass=margin drop=$column_drop"
     end
     option method=trap
   end
@@ -186,13 +197,13 @@ foreach drop 0 0.12 0.24 0.36 0.46 0.555
     tran 1n 4.8u 0 5n
     let reached = time[length(time) - 1]
     if reached lt 4.8u - 1n
-      echo "model_run retry pass=step drop=$drop overdrive=$overdrive"
+      echo "model_run retry pass=step drop=$column_drop overdrive=$overdrive"
       reset
       option method=gear
       tran 1n 4.8u 0 5n
       let reached = time[length(time) - 1]
       if reached lt 4.8u - 1n
-        echo "model_run short pass=step drop=$drop overdrive=$overdrive"
+        echo "model_run short pass=step drop=$column_drop overdrive=$overdrive"
       end
       option method=trap
     end
@@ -202,7 +213,7 @@ foreach drop 0 0.12 0.24 0.36 0.46 0.555
     meas tran top_after find v(xcore.top) at=2.81u
     let differential = ramp_after - top_after
     let step_delay = t_cmp - 2.8025u
-    echo "model_run step drop=$drop overdrive=$overdrive differential=$&differential step_delay=$&step_delay"
+    echo "model_run step drop=$column_drop overdrive=$overdrive differential=$&differential step_delay=$&step_delay"
     destroy all
   end
 end

@@ -1,6 +1,6 @@
-* model bench line: two cores converting a 100 mV and a full-scale column step in a dark
-* row, logic through d_cosim. the bench's script includes the sign-off netlist and the
-* logic pair ahead of this deck.
+* model bench line: two cores converting a 100 mV / gain and a near full-scale column
+* step in a dark row, logic through d_cosim. the bench's script includes the sign-off
+* netlist and the logic pair ahead of this deck, and the steps and the gain after it.
 .include ../ramp_settings.sp
 .include ../line_bench.sp
 .include ../photodiode.sp
@@ -10,7 +10,7 @@
 
 * column levels follow vdda, as the pixel's reset drain does
 .param col_reset={vdd-1.8}
-.param small_step=0.1 large_step=0.48
+.param small_step={0.1/gain} large_step={0.48/gain}
 .param rest_electrons=0 rest_per_kelvin=0 rest_per_volt=0
 
 vdda vdda 0 {vdd}

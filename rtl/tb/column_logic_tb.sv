@@ -14,8 +14,6 @@ module column_logic_tb;
   localparam int  ResetEdges = 64;
   localparam int  SignalEdges = 1100;
   localparam int  SyncStages = 2;
-  localparam int  GlobalStart = 61;
-  localparam int  Pedestal = 2;
   localparam int  NoCode = -9999;
   localparam real MinValidDelay = 0.1;
 
@@ -28,6 +26,7 @@ module column_logic_tb;
   logic [9:0] early_count;
   logic [9:0] late_count;
   bit         late_arrival = 1'b0;
+  int         pedestal = 2;
   logic [9:0] code;
   logic       valid;
   logic       overrange;
@@ -66,12 +65,14 @@ module column_logic_tb;
   global_counter #(.Arrival(EarlyArrival)) early_counter (
     .clk          (clk),
     .signal_window(signal_window),
+    .pedestal     (5'(pedestal)),
     .count        (early_count)
   );
 
   global_counter #(.Arrival(LateArrival)) late_counter (
     .clk          (clk),
     .signal_window(signal_window),
+    .pedestal     (5'(pedestal)),
     .count        (late_count)
   );
 
@@ -140,14 +141,14 @@ module column_logic_tb;
     carry_edge = k_sig + 63 - n_rst;
     expected_over = k_sig > SignalEdges - 1 || carry_edge > SignalEdges - 1;
     latch_edge = expected_over ? SignalEdges : carry_edge;
-    expected_code = expected_over ? 1023 : clip(carry_edge - GlobalStart, 0, 1023);
+    expected_code = expected_over ? 1023 : clip(carry_edge - (63 - pedestal), 0, 1023);
     latch_time = t0 + SignalOpen + 5.0 + 10.0 * latch_edge;
 
     if (intended != NoCode && clip(intended, 0, 1023) != expected_code)
       fail(name, $sformatf("case gives code %0d, meant %0d", expected_code, intended));
     if (intended != NoCode && !no_reset && !expected_over
-        && k_sig - k_rst + Pedestal != intended)
-      fail(name, $sformatf("table gives %0d, meant %0d", k_sig - k_rst + Pedestal, intended));
+        && k_sig - k_rst + pedestal != intended)
+      fail(name, $sformatf("table gives %0d, meant %0d", k_sig - k_rst + pedestal, intended));
 
     fork
       begin : windows
@@ -233,8 +234,8 @@ module column_logic_tb;
         if (reset_miss !== expected_miss)
           fail(name, $sformatf("reset_miss %b at the line end, expected %b",
                                reset_miss, expected_miss));
-        $display("line %0d %0s, count at %0.1f ns: k_rst %0d k_sig %0d code %0d expected %0d over %b miss %b",
-                 lines_run, name, late_arrival ? LateArrival : EarlyArrival, k_rst, k_sig,
+        $display("line %0d %0s, pedestal %0d, count at %0.1f ns: k_rst %0d k_sig %0d code %0d expected %0d over %b miss %b",
+                 lines_run, name, pedestal, late_arrival ? LateArrival : EarlyArrival, k_rst, k_sig,
                  code, expected_code, overrange, reset_miss);
       end
     join
@@ -250,7 +251,7 @@ module column_logic_tb;
 
   // signal crossing that gives a code with the reset crossing seen at k_rst
   function automatic real signal_for(input int k_rst, input int wanted, input real before_edge);
-    return crossing_for(k_rst - Pedestal + wanted - SyncStages, before_edge);
+    return crossing_for(k_rst - pedestal + wanted - SyncStages, before_edge);
   endfunction
 
   // reset crossing seen at edge 32 unless a case moves it
@@ -266,7 +267,7 @@ module column_logic_tb;
     run_line("code -1", 1, reset_crossing, 1, signal_for(k_rst, -1, 9.4), -1, 1);
     run_line("code 0", 1, reset_crossing, 1, signal_for(k_rst, 0, 4.2), 0, 0);
     run_line("code 1", 1, reset_crossing, 1, signal_for(k_rst, 1, 2.9), 1, 0);
-    run_line("code P", 1, reset_crossing, 1, signal_for(k_rst, Pedestal, 7.3), Pedestal, 1);
+    run_line("code P", 1, reset_crossing, 1, signal_for(k_rst, pedestal, 7.3), pedestal, 1);
     run_line("code 100", 1, reset_crossing, 1, signal_for(k_rst, 100, 5.5), 100, 0);
     run_line("code 1022", 1, reset_crossing, 1, signal_for(k_rst, 1022, 1.1), 1022, 0);
     run_line("code 1023", 1, reset_crossing, 1, signal_for(k_rst, 1023, 8.8), 1023, 0);
@@ -284,9 +285,33 @@ module column_logic_tb;
     run_line("reset tripped before the window", 1, -40.0, 1, signal_for(2, 33, 3.3), 33, 0);
     run_line("reset tripped before edge 0", 1, 2.5, 1, signal_for(2, 500, 4.0), 500, 1);
     run_line("reset first sampled by edge 1", 1, crossing_for(1, 9.5), 1,
-             signal_for(3, 7, 2.0), 7, 0);
-    run_line("crossings before both windows", 1, -20.0, 1, -35.0, Pedestal, 0);
+             signal_for(3, pedestal + 5, 2.0), pedestal + 5, 0);
+    run_line("crossings before both windows", 1, -20.0, 1, -35.0, pedestal, 0);
     run_line("deep negative code", 1, crossing_for(61, 0.9), 1, -35.0, NoCode, 1);
+  endtask
+
+  // crossings and count arrival at random
+  task automatic run_random_line;
+    bit  has_reset, has_signal;
+    real reset_time, signal_time;
+
+    has_reset = $urandom_range(0, 9) != 0;
+    has_signal = $urandom_range(0, 9) != 0;
+    reset_time = crossing_for($urandom_range(0, 66), $urandom_range(50, 950) / 100.0);
+    signal_time = crossing_for($urandom_range(0, 1110), $urandom_range(50, 950) / 100.0);
+    late_arrival = $urandom_range(0, 1);
+    run_line("random", has_reset, reset_time, has_signal, signal_time, NoCode,
+             $urandom_range(0, 1));
+  endtask
+
+  // every fixed case at both count arrivals, then random lines
+  task automatic run_lines_at(input int setting);
+    pedestal = setting;
+    late_arrival = 1'b0;
+    run_fixed_lines();
+    late_arrival = 1'b1;
+    run_fixed_lines();
+    repeat (24) run_random_line();
   endtask
 
   initial begin
@@ -295,23 +320,15 @@ module column_logic_tb;
     void'($urandom(seed));
     planned = 0;
 
-    late_arrival = 1'b0;
-    run_fixed_lines();
-    late_arrival = 1'b1;
-    run_fixed_lines();
-    planned += 2 * 21;
+    // a pedestal of 2 and a larger one, fixed seed
+    run_lines_at(2);
+    run_lines_at(14);
+    planned += 2 * (2 * 21 + 24);
 
-    // random crossings and count arrival, fixed seed
+    // pedestals across the whole range
     repeat (24) begin
-      bit  has_reset, has_signal;
-      real reset_time, signal_time;
-      has_reset = $urandom_range(0, 9) != 0;
-      has_signal = $urandom_range(0, 9) != 0;
-      reset_time = crossing_for($urandom_range(0, 66), $urandom_range(50, 950) / 100.0);
-      signal_time = crossing_for($urandom_range(0, 1110), $urandom_range(50, 950) / 100.0);
-      late_arrival = $urandom_range(0, 1);
-      run_line("random", has_reset, reset_time, has_signal, signal_time, NoCode,
-               $urandom_range(0, 1));
+      pedestal = $urandom_range(0, 31);
+      run_random_line();
     end
     planned += 24;
 

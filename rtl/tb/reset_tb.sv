@@ -4,6 +4,7 @@ module reset_tb;
 
   localparam real LinePeriod = 17360.0;
   localparam int  OutputBits = 13;
+  localparam int  Pedestal = 2;
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -38,6 +39,7 @@ module reset_tb;
   global_counter counter (
     .clk          (clk),
     .signal_window(signal_window),
+    .pedestal     (5'(Pedestal)),
     .count        (global_count)
   );
 
