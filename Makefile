@@ -216,17 +216,18 @@ crossings: all
 	@grep -h -E '^[a-z_]+ [a-z_]+: |^row ' build/crossings/*.log > build/crossings/summary.txt || true
 	@cat build/crossings/summary.txt
 
-# the reset crossing at 8x: the dark bench's mismatch samples at every corner, and the
-# conversion and full-scale benches at the crossing corners, outside CI
+# the reset crossing at 8x: the dark bench's mismatch samples at every corner, two runs at a
+# time, and the conversion and full-scale benches at the crossing corners, one at a time,
+# outside CI
 GAIN_RECORD := build/gain_record
 SAMPLE_CORNERS := tt ss_hot ss_cold ff_hot
 
 gain-record: all
 	@rm -rf $(GAIN_RECORD) && mkdir -p $(GAIN_RECORD)
-	@(for corner in $(SAMPLE_CORNERS); do echo "signoff/boncolumn.toml dark $$corner 30"; done; \
+	@(for corner in $(SAMPLE_CORNERS); do echo "signoff/boncolumn.toml dark $$corner 30 2"; done; \
 		for corner in $(CROSSING_CORNERS); do for bench in conversion full_scale; do \
-		echo "signoff/crossings/crossings.toml $$bench $$corner 0"; done; done) | xargs -P 6 -n 4 sh -c \
-		'signoff sim $$0 $$1 --corner $$2 --samples $$3 --at gain=8 --out $(GAIN_RECORD)/$$1_$$2 \
+		echo "signoff/crossings/crossings.toml $$bench $$corner 0 1"; done; done) | xargs -P 6 -n 5 sh -c \
+		'signoff sim $$0 $$1 --corner $$2 --samples $$3 -j $$4 --at gain=8 --out $(GAIN_RECORD)/$$1_$$2 \
 		> $(GAIN_RECORD)/$$1_$$2.log 2>&1; echo "$$1 $$2 exit $$?"' | sort > $(GAIN_RECORD)/status.txt
 	@cat $(GAIN_RECORD)/status.txt
 	@grep -h -E '^[a-z_]+ [a-z_]+ gain=|^row (gain|reset)' $(GAIN_RECORD)/*.log || true

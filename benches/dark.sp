@@ -22,6 +22,9 @@ xdark vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
 + fd line_top col cmp d_cmp 0 lit_column electrons=0
 
 .csparam code_pedestal={pedestal} signal_pass={3.35u+signal_lead*10n}
+* the code is read 100 clocks after the signal window opens, past a dark column's carry
+* at every gain
+.csparam code_read={3.35u+(signal_lead+d_shift+100)*10n}
 vdshift dshift 0 {d_shift}
 
 * the image's second column sees no crossing
@@ -39,10 +42,11 @@ xlogic clk logic_rst_n reset_window signal_window d_cmp d_idle
 save dshift cmp vddd ramp vdda xdark.xchannel.xcore.top xdark.xchannel.xcore.bottom
 + xrest_core.top xrest_core.bottom
 + dark9 dark8 dark7 dark6 dark5 dark4 dark3 dark2 dark1 dark0 valid_dark overrange_dark reset_miss_dark
-tran 1n 4.4u 0 5n
+let stop = code_read + 50n
+tran 1n $&stop 0 5n
 set held_cores = ( xdark.xchannel.xcore xrest_core )
 set code_columns = ( dark )
-let code_time = 4.35u
+let code_time = code_read
 .endc
 .include line_checks.sp
 .control
@@ -51,7 +55,7 @@ let pedestal = code_pedestal
 * latched code, once valid
 let latched = code_dark
 let level = -1
-meas tran level find v(valid_dark) at=4.35u
+meas tran level find v(valid_dark) at=$&code_time
 if level < half
   let latched = 1023
 end

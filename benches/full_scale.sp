@@ -24,6 +24,10 @@ xfull vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
 + per_kelvin={full_per_kelvin} per_volt={full_per_volt}
 
 .csparam code_pedestal={pedestal} signal_pass={3.35u+signal_lead*10n} column_lsb={lsb}
+* the codes are read 12 ns after the gain's signal window closes, once an unlatched column
+* has taken full scale, and the run ends before the global count returns to 0. at 4x and
+* ss_cold, d_cosim stopped on that return with a time reversal.
+.csparam code_read={3.35u+(signal_lead+d_shift+1100)*10n+12n}
 
 * the image's second column sees no crossing
 aidle [0] [d_idle] idle_bridge
@@ -40,10 +44,11 @@ xlogic clk logic_rst_n reset_window signal_window d_cmp d_idle
 save cmp col ramp vdda vddd xfull.xchannel.xcore.top xfull.xchannel.xcore.bottom
 + xrest_core.top xrest_core.bottom
 + full9 full8 full7 full6 full5 full4 full3 full2 full1 full0 valid_full overrange_full reset_miss_full
-tran 1n 14.6u 0 5n
+let stop = code_read + 1n
+tran 1n $&stop 0 5n
 set held_cores = ( xfull.xchannel.xcore xrest_core )
 set code_columns = ( full )
-let code_time = 14.55u
+let code_time = code_read
 .endc
 .include line_checks.sp
 .control

@@ -9,8 +9,9 @@ the pixel's reset level across a 250 fF MIM holding capacitor C_H. The
 digital CDS is a 6-bit hold-and-go counter that counts from the start of the
 reset ramp, holds at the reset crossing, resumes at the signal crossing and,
 on overflow, latches the shared 10-bit global count once. The column counter
-runs for 64 clocks a line in all, and the column draws 25 uW in a row of 1280
-columns.
+runs for 64 clocks a line in all, and the column draws 26.7 uW in a row of
+1280 columns. Analog gains of 2, 4 and 8 come from the ramp's slope alone
+(Analog gain).
 
 The method follows "A Low Power Dual CDS for a Column-Parallel CMOS Image
 Sensor" (Cho, Kim and Song), Section III.1.
@@ -60,9 +61,9 @@ the clock, the windows and the global counter are shared by every column.
      - Column line, from the selected pixel's follower (0.75 V to 1.85 V)
    * - ramp
      - analog
-     - Shared ramp, idle at V_AZ = 0.8 V, stepping to V_TOP = V_AZ + 31 LSB and
-       falling by G x 0.5 mV a clock, driven from both array edges (see
-       Integration in the row)
+     - Shared ramp, idle at V_AZ = 0.8 V, stepping to V_TOP = V_AZ + 31 steps
+       and falling by G x 0.5 mV / g a clock at gain g, driven from both array
+       edges (see Integration in the row and Analog gain)
    * - s1, s2
      - input
      - Sampling and auto-zero switch controls, vss to vdda
@@ -156,6 +157,13 @@ phase, and the latch closes on the falling edge. The code is the signal
 crossing less the reset crossing plus a pedestal P of 2 LSB, so a dark pixel
 reads 2. A code below zero reads 0, and a line with no signal crossing reads
 1023 with overrange set.
+
+The table is at unity gain. At gain g the reset window opens d clocks after
+the reset ramp starts to fall, the signal ramp starts signal_lead steps above
+V_TOP and its window opens signal_lead + d clocks after it starts to fall,
+and the global count takes the gain's pedestal, all as Analog gain gives
+them. The shared global counter, a bench model here, takes P as a 5-bit
+input, 0 to 31.
 
 Integration in the row
 ----------------------
@@ -337,10 +345,10 @@ passives at the slow corners and best-case at the fast one.
      - ``full_scale``
    * - INL over all 1024 codes, column-referred (at most 1 LSB)
      - model
-     - 0.13
-     - 0.14
-     - 0.11
-     - 0.16
+     - 0.12
+     - 0.15
+     - 0.10
+     - 0.15
      - ``model``
    * - Model against transistors, 100 mV step code (at most 4 LSB)
      - model, extracted core
@@ -426,16 +434,23 @@ Transfer curve and linearity
 .. image:: model_transfer.png
 
 The model (``model/channel.py``) converts a column step the way the channel
-does. The step moves the held node through C_H, by the coupling taken from a
-column sweep of the core. The ramp falls from V_TOP until it meets the held
-node, and the fall at each held level, which carries the ramp's feedthrough
-into the held node through the input pair, is taken from runs of the core at
-six levels from V_AZ down to V_AZ - 0.54 V. The comparator decides after its
-crossing delay at the line's slope, taken at the same levels. The
+does, at the ramp's slope of the gain. The step moves the held node through
+C_H, and the ramp falls from V_TOP until it meets the held node. The fall,
+which carries the ramp's feedthrough into the held node through the input
+pair, is taken against the column step from runs of the core at six steps
+from 0 to 0.555 V / g: the held node floats from the auto-zero on and the
+pair is at balance at every crossing, so the level at which the ramp meets
+the held node is a smooth function of the step, even where the held node
+just after the transfer is not (at high gain V_TOP lies within the pair's
+linear range). A column sweep of the core over 0.56 V / g gives the coupling
+C_H over the held node's capacitance, which is printed. The comparator
+decides after its crossing delay at the line's slope, taken at the same
+levels. At 8x the signal ramp starts 16 steps above V_TOP and passes it
+16 clocks later, which the model takes as a later start. The
 synchroniser samples the decision on the next clock edge of its window, the
 hold-and-go counter and the global count give the code with the pedestal, and
 the code clips at 0 and 1023. The ``model`` bench runs those block runs on
-the extracted core at each corner, and it fits a one-pole comparator to
+the extracted core at each corner and gain, and it fits a one-pole comparator to
 delays after steps of 1 to 64 mV of overdrive at each level, which it prints
 against the ramp runs as a check.
 
@@ -444,47 +459,384 @@ first reached, against the straight line through codes 1 and 1023. The plot
 was made by ``python3 scripts/plot_model.py`` from the four runs of the table
 above.
 
-The same bench converts a 100 mV and a 480 mV column step on transistors,
+The same bench converts a 100 mV / g and a 480 mV / g column step on transistors,
 with the logic acting, and compares the codes with the model's for the steps
 measured at the crossings. The crossing delay falls linearly by 24 to 32 ns
 from the reset level to the bottom of the range, which shows as a gain error
 of 0.2% to 0.3% and is removed by the end points.
 
-A longer record, ``make model-record`` on 2026-12-23 on the core as drawn
-before its TopMetal2 shield (G = 0.972), converts ten column
-steps from 20 mV to 505 mV on transistors at each corner and compares each
-code with the model's for the step measured in the same run. Every code
-agrees within 1 LSB.
+A longer record, ``make model-record`` of 2026-12-23, converts ten column
+steps of 20, 50, 100, 150, 200, 250, 350, 450, 480 and 495 mV / g on
+transistors at each gain and corner and compares each code with the model's
+for the step measured in the same run. The model's INL comes from the same
+runs. At 8x and ff_hot the model bench's own line had no reset crossing
+(design notes, Gain modes): on its ideal column, with no pixel reset, the
+reset decision fell at the transfer, so that corner was not recorded. In
+the conversion bench, with the pixel, it crosses on clock 46.
+
+.. list-table:: INL, LSB, and model code less transistor code over the ten steps, LSB
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Gain
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - 1x
+     - 0.12; -1 to 0
+     - 0.15; -1 to 0
+     - 0.10; -2 to -1
+     - 0.15; -1 to 0
+   * - 2x
+     - 0.30; -2 to -1
+     - 0.39; -3 to -2
+     - 0.34; -1
+     - 0.28; -1 to 0
+   * - 4x
+     - 0.51; 0
+     - 0.96; -1 to 0
+     - 0.72; -1 to 0
+     - 0.36; -1 to 0
+   * - 8x
+     - 0.47; -1 to 0
+     - 1.20; -2 to 0
+     - 1.11; -2 to 0
+     - not recorded
+   * - Transistor code of the 495 mV / g step, 1x, 2x, 4x, 8x
+     - 990, 996, 1005, 1013
+     - 993, 1000, 1008, 1016
+     - 994, 999, 1008, 1017
+     - 987, 992, 1001, -
+
+Analog gain
+-----------
+
+.. image:: gain.png
+
+Gains of 2, 4 and 8 come from the ramp's slope alone: at gain g the ramp
+falls G x 0.5 mV / g a clock, so one LSB is 0.5 mV / g on the column and full
+scale about 512 mV / g. The analog blocks and the logic are the same at every
+gain. The ramp generator and the global counter, both shared by the row, must
+deliver the settings of the first table, which ``benches/ramp_settings.sp``
+holds. The specification's rows hold at unity gain, and the project's own rows
+judge gains 2, 4 and 8 at every corner. The figures are from the whole
+``signoff run signoff/boncolumn.toml`` of 2026-12-23, on the extraction of the
+drawn core, and the plot was made by ``python3 scripts/plot_gain.py`` from that
+run's ``spec/values.csv``.
+
+.. list-table:: What the ramp generator and the global counter deliver
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Setting
+     - 1x
+     - 2x
+     - 4x
+     - 8x
+   * - LSB on the column, uV
+     - 500
+     - 250
+     - 125
+     - 62.5
+   * - Ramp step a clock, G x 0.5 mV / g, mV
+     - 0.4813
+     - 0.2406
+     - 0.1203
+     - 0.0602
+   * - V_TOP above V_AZ, 31 steps, mV
+     - 14.92
+     - 7.46
+     - 3.73
+     - 1.87
+   * - d, clocks from the ramp passing V_TOP to the window's edge 0
+     - 15
+     - 17
+     - 20
+     - 23
+   * - Signal ramp's start above V_TOP, from the transfer on, steps
+     - 0
+     - 0
+     - 0
+     - 16 (0.96 mV)
+   * - reset_window, us
+     - 1.65 to 2.29
+     - 1.67 to 2.31
+     - 1.70 to 2.34
+     - 1.73 to 2.37
+   * - signal_window, us
+     - 3.50 to 14.50
+     - 3.52 to 14.52
+     - 3.55 to 14.55
+     - 3.74 to 14.74
+   * - Pedestal P, LSB (the global counter's 5-bit input)
+     - 2
+     - 6
+     - 14
+     - 22
+   * - Full scale on the column, 1023 - P LSB, mV
+     - 510.5
+     - 254.3
+     - 126.1
+     - 62.6
+
+G is the net gain of 0.963 (Line timing). The signal ramp's start above
+V_TOP at 8x lets the ramp clear a column still settling from the transfer,
+and its window opens as many clocks later, so the code is the same. The
+reset decisions come before the transfer at every corner (at 8x the latest of
+ff_hot's mismatch samples at 2.254 us), although the reset window's last
+clocks at 2x to 8x fall after 2.30 us. P keeps a dark pixel's code three
+times the noise estimate above zero at every corner (design notes, Gain
+modes).
+
+.. list-table:: Figures at each gain (limits of the project's rows)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - 1x
+     - 2x
+     - 4x
+     - 8x
+   * - Dark code at tt, latched
+     - 3
+     - 6
+     - 14
+     - 22
+   * - 100 mV / g step at tt: latched code, measured step
+     - 205, 101.3 mV
+     - 209, 50.5 mV
+     - 217, 25.1 mV
+     - 223, 12.5 mV
+   * - Full-scale line at tt: latched code, measured step
+     - 956, 477.4 mV
+     - 983, 244.1 mV
+     - 989, 121.8 mV
+     - 994, 60.7 mV
+   * - 100 mV / g step's code against the measured step, worst corner (within 2%)
+     - +0.64% (ss_hot)
+     - +1.29% (ss_hot)
+     - +1.84% (ss_hot)
+     - +1.39% (ss_hot)
+   * - Full-scale step's code against the measured step, worst corner (within 2%)
+     - -0.52% (ff_hot)
+     - +0.40% (ss_hot)
+     - +0.53% (ss_cold)
+     - +0.49% (ss_cold)
+   * - Black level, lowest corner (at least 1.0 LSB)
+     - 1.94 (ff_hot)
+     - 4.23 (ss_hot)
+     - 7.29 (ss_hot)
+     - 13.44 (ss_hot)
+   * - Dark code above P, highest corner (at most 1.5 LSB)
+     - 0.46 (tt)
+     - 0.84 (ss_cold)
+     - 0.54 (ss_cold)
+     - 1.36 (ss_cold)
+   * - Reset crossing's margin in its window, nearest corner (at least 8 clocks)
+     - 26.5 (ff_hot)
+     - 25.2 (ff_hot)
+     - 22.3 (ff_hot)
+     - 14.3 (ff_hot)
+   * - INL over 1024 codes, model, tt and ss_hot (at most 1 LSB)
+     - 0.12, 0.15
+     - 0.30, 0.39
+     - 0.51, 0.96
+     - 0.47, 1.20 (missed)
+   * - Model against the transistors' 100 mV / g step, tt and ss_hot (at most 4 LSB)
+     - 0, 0
+     - 1, 3
+     - 0, 1
+     - 0, 0
+   * - Temporal noise at 125 C, tt, estimate: LSB, uV on the column
+     - 0.57, 286
+     - 1.14, 286
+     - 2.29, 286
+     - 4.60, 288
+   * - Temporal noise at 125 C, tt, full-scale pixel, estimate, LSB
+     - 0.97
+     - 1.84
+     - 3.56
+     - 6.96
+   * - Column power, full-scale line, tt, uW
+     - 26.7
+     - 26.7, not run
+     - 26.7, not run
+     - 26.7, not run
+
+The rows of the second table hold at every corner except the INL at 8x and
+ss_hot, 1.20 LSB, which is listed in ``signoff/pending`` with its three
+attempts. The conversion and full-scale benches ran at all four corners at
+every gain. The model ran at tt and at ss_hot, the corner of the largest INL
+at 2x to 8x in the model's record (Transfer curve and linearity), and no
+flag was set in any line.
+
+The noise in uV on the column is the same at every gain: the estimate is the
+chain's noise and kTC of C_H, which the ramp's slope does not change, so in
+LSB it grows with g. The noise bench ran at tt, ss_hot and ff_hot at 125 C; ss_cold at 125 C is
+ss_hot.
+
+The power was not run at 2x to 8x. The analog currents are set by the bias
+lines and do not follow the ramp, the hold-and-go counter counts 64 clocks a
+line at every gain, and a code crosses at the same clock of its window at
+every gain, so the column's power at 2x to 8x is taken as the unity-gain
+figure. At 8x the windows open 8 and 24 clocks later than at unity gain,
+which keeps the gain stage (1 uA from vddd while its output is low) on
+about 0.3 us longer a line, about 0.02 uW.
+
+At 2x to 8x each figure at each corner, from the same run:
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Model code less transistor code, LSB
+   * - Gain, figure
      - tt
      - ss_hot
      - ss_cold
      - ff_hot
-   * - 20, 50 and 100 mV
-     - 0, 0, 0
-     - -1, -1, -1
-     - -1, -1, -1
-     - 0, 0, 0
-   * - 150, 200 and 250 mV
-     - +1, 0, 0
-     - -1, -1, -1
-     - -1, -1, -1
-     - 0, 0, 0
-   * - 350, 450, 480 and 505 mV
-     - 0, 0, 0, 0
-     - -1, 0, 0, 0
-     - -1, -1, -1, -1
-     - 0, 0, 0, 0
-   * - Transistor code of the 505 mV step
-     - 1010
-     - 1011
-     - 1013
-     - 1007
+   * - 2x: step code error, %
+     - +0.48
+     - +1.29
+     - +0.96
+     - +0.55
+   * - 2x: full-scale code error, %
+     - +0.05
+     - +0.40
+     - +0.38
+     - -0.33
+   * - 2x: black level, LSB (P = 6)
+     - 6.49
+     - 4.23
+     - 6.84
+     - 4.99
+   * - 2x: reset margin, clocks
+     - 29.8
+     - 28.5
+     - 26.5
+     - 25.2
+   * - 4x: step code error, %
+     - +1.00
+     - +1.84
+     - +1.43
+     - +0.29
+   * - 4x: full-scale code error, %
+     - +0.10
+     - +0.49
+     - +0.53
+     - -0.27
+   * - 4x: black level, LSB (P = 14)
+     - 13.90
+     - 7.29
+     - 14.54
+     - 11.33
+   * - 4x: reset margin, clocks
+     - 29.9
+     - 24.7
+     - 22.9
+     - 22.3
+   * - 8x: step code error, %
+     - +0.73
+     - +1.39
+     - +1.30
+     - -0.23
+   * - 8x: full-scale code error, %
+     - +0.12
+     - +0.48
+     - +0.49
+     - -0.39
+   * - 8x: black level, LSB (P = 22)
+     - 22.36
+     - 13.44
+     - 23.36
+     - 17.93
+   * - 8x: reset margin, clocks
+     - 28.5
+     - 19.9
+     - 18.3
+     - 14.3
+   * - Noise at 125 C, estimate, LSB at 2x, 4x and 8x
+     - 1.14, 2.29, 4.60
+     - 1.09, 2.19, 4.41
+     - as ss_hot
+     - 1.18, 2.36, 4.75
+
+Counter width
+~~~~~~~~~~~~~
+
+The 6-bit counter holds the reset crossing at every gain, so no gain input
+was added to the logic. The reset crossing's spread in clocks grows with g
+for its voltage part, the held reset level's offset from V_AZ, while the
+comparator's delay stays in time. ``make gain-record`` of 2026-12-23 ran the
+dark bench's 30 mismatch samples at 8x at each corner and the conversion and
+full-scale benches at 8x at the crossing corners. The window holds edges 1 to
+60, and the margin is the distance to the nearer of 0.5 and 60.5.
+
+.. list-table:: Reset crossing at 8x, clock of its window
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Run
+     - lowest
+     - mean
+     - highest
+     - sigma
+     - margin
+   * - tt, 30 samples
+     - 22.75
+     - 31.28
+     - 35.18
+     - 2.51
+     - 22.25
+   * - ss_hot, 30 samples
+     - 11.88
+     - 19.83
+     - 24.36
+     - 2.41
+     - 11.38
+   * - ss_cold, 30 samples
+     - 8.67
+     - 18.00
+     - 22.40
+     - 2.77
+     - 8.17
+   * - ff_hot, 30 samples
+     - 35.06
+     - 45.47
+     - 52.43
+     - 3.59
+     - 8.07
+   * - ss_cold, ff_hot_low, ss_bcs, ff_wcs, nominal
+     - 18.84
+     -
+     - 43.63
+     -
+     - 16.87
+
+At 8x the samples leave 8.07 clocks at ff_hot and 8.17 at ss_cold, the
+margin that the window needs, and d of 23 centres them. The spread is 44
+clocks from ss_cold's lowest sample to ff_hot's highest; at three sigma from
+the two corners' means it would be 47 clocks, more than the 44 that the
+window holds with 8 clocks at each end. A wider counter would not buy
+more: at 8x the ramp meets the held node 9 to 35 clocks after it starts,
+the comparator decides 27 to 33 clocks later, and the latest decision of
+ff_hot's samples comes 4.6 clocks before the transfer at 2.30 us. At 2x and
+4x the nominal corners leave 25 and 22 clocks or more, and no samples were
+run there.
+
+At the crossing corners at 8x every row of the gain held: the step's code
+within 1.30%, the full-scale code within 0.50%, the dark code P - 6.87 to
+P + 1.36 LSB and no flag set. Those runs exit with the specification's
+unity-gain rows missed, such as the dark code of 3 LSB, which do not apply
+at 8x.
+
+Of the 30 samples at 8x and ss_hot, one crossed 5.8 clocks before its
+signal window opened and latched 10 for an unquantised 4.3, 7.4 LSB below
+the next sample, since its column was still settling from the transfer. The
+other 29 read 11.7 to 14.9 unquantised. The dark code's sigma at 8x is 0.19,
+1.82, 0.34 and 0.56 LSB at tt, ss_hot, ss_cold and ff_hot, and 0.83 LSB at
+ss_hot without the early sample. The early sample is listed in
+``signoff/pending``.
 
 Auto-zero
 ---------
@@ -585,7 +937,8 @@ cancel. The net gain G comes from the ramp settings.
      - 1.039
 
 The figures are from ``signoff sim signoff/boncolumn.toml noise --corner
-CORNER`` at each corner on 2026-12-23. The full-scale figure misses the
+CORNER`` at each corner on 2026-12-23. Analog gain gives the estimate at 2x
+to 8x, the same in uV on the column and g times larger in LSB. The full-scale figure misses the
 project's goal of 0.8 LSB. Most of it is
 the shot noise of FD's junction leakage, which integrates on FD between the
 two decisions and which the CDS does not remove, so it grows with the
@@ -681,7 +1034,7 @@ Not met
 -------
 
 Every binding row of the specification is met at every corner in the runs
-above. The following are met without margin, or are not covered.
+above, at unity gain. The following are met without margin, or are not covered.
 
 - The dark code reads 3 LSB at tt, the specification's limit, and at
   ss_cold with the rest of the row at full scale. Its unquantised value is
@@ -716,3 +1069,18 @@ above. The following are met without margin, or are not covered.
 - The dark-code sigma was run with 30 samples at every corner in the sign-off
   run. No
   mismatch run of the model or of the row bench was made.
+- At 8x and ss_hot the model's INL is 1.20 LSB, against the project's 1 LSB
+  (1.11 LSB at ss_cold in the model's record). The level runs give a crossing
+  delay 22 ns shorter at the reset level, which the ramp meets 14 clocks
+  after it starts, than at the next level, and the INL is that step spread
+  over the lowest 240 codes between the two levels. The record's transistor
+  codes agree with the model within 2 LSB there. It is listed in
+  ``signoff/pending``.
+- At 8x and ss_hot one of the dark bench's 30 mismatch samples crossed before
+  its signal window opened and read 7.4 LSB below the next sample (Analog
+  gain, Counter width). It is listed in ``signoff/pending``.
+- At 8x the reset crossing's samples leave 8.07 and 8.17 clocks of margin at
+  ff_hot and ss_cold, and the latest reset decision comes 4.6 clocks before
+  the transfer. No mismatch samples were run at 2x and 4x. The row bench
+  and the power bench ran at unity gain only, and the crossing corners at
+  unity gain and at 8x, not at 2x and 4x.

@@ -295,6 +295,13 @@ Global count arrival in d_cosim
    clock edge itself, and the arrival window of 0.5 to 3.0 ns is held by the
    Icarus logic bench.
 
+Global count's return to 0 in d_cosim
+   The full-scale bench at 4x and ss_cold stopped with "time reversal" in
+   the Icarus shim at 14.565 us, the clock edge at which the global count
+   returns to 0 after the window, each time it ran. The bench now reads the
+   codes 12 ns after the gain's signal window closes, once an unlatched
+   column has taken full scale, and ends 1 ns later, before that edge.
+
 
 Photodiode model
    A charge source ``i = ddt(q(v))`` oscillated and grew under Gear
@@ -597,6 +604,124 @@ Clock tree on the free-running clock
    187.9 uW. It runs every gated clock at the full rate, so both figures
    overstate the column, whose power the ``power`` bench takes on the routed
    netlist.
+
+Gain modes
+----------
+
+At gain g of 2, 4 or 8 the ramp falls G x 0.5 mV / g a clock, and V_TOP,
+d, the signal ramp's lead and the pedestal are set for each gain in
+``benches/ramp_settings.sp``. The figures below are from ``signoff sim
+signoff/boncolumn.toml conversion full_scale --corner CORNER --at gain=G``
+at each gain and corner unless they name another run.
+
+The reset crossing moves later as the slope falls
+   With d of 15 clocks, as at unity gain, and V_TOP 31 steps above V_AZ,
+   the dark column's reset crossing fell on clock 32.7 at 2x, 35.4 at 4x
+   and 40.0 at 8x at tt, and on 26.8 to 54.2 over the corners at 8x. The
+   comparator's delay grows as the ramp slows, 167 ns at 1x, 188 ns at 2x
+   and 289 ns at 8x (316 ns at ss_hot), and the held reset level's offset
+   from V_AZ, which the auto-zero and the column's settling after the
+   pixel's reset leave (about +0.3 mV at tt, +1.16 mV at ss_hot and
+   -0.48 mV at ff_hot at 8x), counts g times more clocks. d is now 17, 20
+   and 23 clocks at 2x, 4x and 8x. At 2x and 4x it centres the reset
+   crossings over the four corners, and at 8x it centres the dark bench's
+   mismatch samples at ss_cold and ff_hot, the two ends of the spread (see
+   Counter width). The model bench's core runs, on an ideal column, put the
+   crossing 5 clocks earlier than the conversion bench at 8x and tt, since
+   they do not see the column's settling after the pixel's reset.
+
+No signal crossing at 8x and ss_hot
+   With the signal ramp starting at V_TOP, as at unity gain, the dark column
+   at 8x and ss_hot had no signal crossing. After the transfer the dark
+   column rises about 84 mV and slews back on the small load current of
+   ss_hot, and at 3.34 us the held node was still 1.2 mV above its reset
+   level, above the ramp's top. Raising V_TOP to 3 mV over V_AZ at 8x, with
+   d of 43, moved the ff_hot reset decision to 2.326 us, after the transfer
+   starts at 2.30 us, and was not taken. The signal ramp now starts
+   signal_lead steps above V_TOP, where it sits from the transfer on, and
+   its window opens as many clocks later, so the code is unchanged. Leads
+   of 8 to 24 steps were run at 8x:
+
+   - 24 steps, V_TOP 27 steps, d 22: every corner converted, but the dark
+     code at ss_cold was P + 1.86 LSB, past the goal of P + 1.5;
+   - 8, 12 and 15 steps (V_TOP 31, 31 and 27 steps): the dark code at
+     ss_cold P + 0.73, + 1.07 and + 1.38 LSB, at ss_hot P - 17.2, - 11.2 and
+     - 12.2 LSB;
+   - 12 steps, V_TOP 31 steps, d 26, with the dark bench's 30 mismatch
+     samples at each corner (``make gain-record``): one sample at ss_hot had
+     no signal crossing at all, since its held node after the transfer lay
+     above the ramp's start, so a dark pixel would read 0;
+   - 16 steps, d 23, 30 samples at ss_hot: every sample crossed, but the
+     one whose reset crossing came earliest (clock 11.9) crossed 5.8 clocks
+     before its signal window opened, and latched 13 for an unquantised 7.3
+     (P of 25 in that run). The nominal corners gave P + 0.36, - 8.56,
+     + 1.36 and - 4.07 LSB at tt, ss_hot, ss_cold and ff_hot;
+   - 20 steps, d 23: P + 1.53 LSB at ss_cold, past the goal.
+
+   A lead of 16 steps is taken, the most that holds the dark code at
+   ss_cold. The early sample at ss_hot stays listed. With d, the lead opens
+   the 8x signal window at 3.74 us, and it closes at 14.74 us, after the
+   ramp has returned to V_AZ (14.55 us) and S1 has opened (14.60 us). A held
+   level below the ramp's end then never crosses and reads 1023 with
+   overrange, as at unity gain.
+
+Dark code below the pedestal at 8x and ss_hot
+   The dark column reads 8.6 LSB below P at 8x and ss_hot, 0.54 mV on the
+   column. The column is still coming back from the transfer when the
+   signal ramp meets it, so its signal crossing comes early, and FD's own
+   tail (0.3 mV) and the hot drift of the column between the crossings add
+   to it. The pedestal holds the dark code above zero: P is the smallest
+   whole number that keeps the dark code three times the noise estimate at
+   125 C above zero at every corner. That gives 2, 6, 14 and 22 at 1x, 2x,
+   4x and 8x, set by ss_hot at every gain above 1x (at 8x, 3 x 4.41 LSB of
+   noise over a dark code 8.56 LSB below P).
+
+Model INL at high gain
+   The first model at 8x gave an INL of 10.4 LSB and a code 8 LSB above the
+   transistors' for the 12.5 mV step (``model`` at tt). There were two
+   causes. The column sweep fell at 0.1 V/us over 560 mV, so at 8x only
+   seven of its points fell inside the 70 mV range, and the held node lagged
+   the fast sweep where the input pair is active. The sweep now covers
+   0.56 V / g in 5.6 us, which left an INL of 4.38 LSB with the step's code
+   within 1 LSB. The rest came from how the model composed the code: the
+   held node after the transfer from the sweep, then the ramp's fall to it
+   from six level runs. At 8x V_TOP is only 1.9 mV above the held reset
+   level, inside the pair's linear range, and the held node's coupling to
+   the column falls from 0.94 to 0.87 over the first 10 mV of step and comes
+   back to 0.95, so six levels could not follow the fall against that held
+   level. The held node floats from the auto-zero on and the pair is at
+   balance at every crossing, so the level at which the ramp meets it is a
+   smooth function of the column step even where the held node after the
+   transfer is not. The model now takes the fall against the column step at
+   its six level runs. The INL at 8x and tt became 0.47 LSB and at unity
+   gain 0.117 LSB (0.125 before), and on transistors 2.5 mV and 6.25 mV
+   steps at 8x and tt read 66 and 126 against the model's 65 and 125 (lead
+   of 12 steps, P of 25).
+
+Counter width at 8x
+   The dark bench's 30 mismatch samples at 8x put the reset crossing on
+   clocks 5.67 to 19.40 at ss_cold and 32.06 to 49.43 at ff_hot with d of 26
+   (``make gain-record``, lead of 12 steps), a margin of 5.2 clocks at
+   ss_cold against the 8 that the window needs. d of 23 moves every
+   crossing 3 clocks later and leaves 8.17 clocks at ss_cold and 8.07 at
+   ff_hot, so the 6-bit counter stays. The margin is thin: three sigma from
+   the two corners' means spans 47 clocks, more than the 44 that the window
+   holds with 8 clocks at each end. A wider counter would not help, since
+   the reset phase at 8x has no time to spare either: the latest of ff_hot's
+   reset decisions comes at 2.254 us, 4.6 clocks before the transfer.
+
+Model bench's line at 8x and ff_hot
+   The model bench's own transistor line at 8x and ff_hot had no reset
+   crossing: its first crossing after 1.5 us was the signal's, and both
+   columns set reset_miss (``make model-record``). Its ideal column carries
+   no pixel reset, and the held node just after the auto-zero sat 0.67 mV
+   below V_AZ, 43 steps under V_TOP, so with the comparator's 330 ns the
+   decision fell at the transfer. In the conversion bench, with the pixel,
+   the same corner crosses on clock 46 at 2.19 us. The bench now stops on a
+   line whose first crossing comes after the transfer starts, so the record
+   lists that corner as failed instead of comparing codes against a step of
+   0 mV. The model's own figures at that corner come from its core runs and
+   are printed with it.
 
 Crossings of the specification's ranges
 ---------------------------------------

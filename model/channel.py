@@ -22,7 +22,7 @@ FULL_CODE = 1023
 COUNTER_TOP = 63
 
 # what the core runs must hold
-SETTINGS = ("v_az", "v_top", "lsb_step", "d_shift", "gain", "pedestal")
+SETTINGS = ("v_az", "v_top", "lsb_step", "d_shift", "signal_lead", "gain", "pedestal")
 SWEEP_POINTS = 57
 DRIFT_POINTS = 2
 MIN_LEVELS = 3
@@ -166,6 +166,7 @@ class Channel:
     v_top: float
     lsb_step: float
     d_shift: float
+    signal_lead: float
     lsb: float
     pedestal: int
     column_drop: np.ndarray
@@ -173,6 +174,7 @@ class Channel:
     held_reset: float
     fall_levels: np.ndarray
     fall: np.ndarray
+    level_steps: np.ndarray
     droop_levels: np.ndarray
     droop: np.ndarray
     delay_levels: np.ndarray
@@ -183,6 +185,7 @@ class Channel:
         self._held = PchipInterpolator(self.column_drop, self.held_drop, extrapolate=True)
         order = np.argsort(self.fall_levels)
         self._fall = PchipInterpolator(self.fall_levels[order], self.fall[order], extrapolate=True)
+        self._fall_by_step = PchipInterpolator(self.level_steps, self.fall, extrapolate=True)
         order = np.argsort(self.delay_levels)
         self._delay = PchipInterpolator(self.delay_levels[order], self.delay[order], extrapolate=True)
 
@@ -209,6 +212,9 @@ class Channel:
 
         levels = sorted(runs["level"], key=lambda level: level["drop"])
         held_reset = levels[0]["top"]
+        level_steps = np.array([levels[0]["col"] - level["col"] for level in levels])
+        if np.any(np.diff(level_steps) <= 0):
+            raise BlockRunError("the level runs' column does not fall from one level to the next")
         steps = []
         for level in levels:
             own = [step for step in runs["step"] if step["drop"] == level["drop"]]
@@ -216,10 +222,11 @@ class Channel:
         comparator = Comparator.fit([level["cm"] for level in levels], steps)
         return cls(
             v_az=settings["v_az"], v_top=settings["v_top"], lsb_step=settings["lsb_step"], d_shift=settings["d_shift"],
-            lsb=UNITY_LSB / settings["gain"], pedestal=round(settings["pedestal"]),
+            signal_lead=settings["signal_lead"], lsb=UNITY_LSB / settings["gain"], pedestal=round(settings["pedestal"]),
             column_drop=drop, held_drop=tops[0] - tops, held_reset=held_reset,
             fall_levels=np.array([level["top"] for level in levels]),
             fall=np.array([level["zero_clocks"] for level in levels]) * settings["lsb_step"],
+            level_steps=level_steps,
             droop_levels=droop_levels, droop=droop,
             delay_levels=np.array([level["cm"] for level in levels]), delay=np.array([level["ramp_delay"] for level in levels]),
             comparator=comparator)
@@ -237,6 +244,19 @@ class Channel:
         """
         return self._fall(level)
 
+    def fall_for_step(self, column_step):
+        """How far the ramp falls from v_top before it meets the held node, for a column step.
+
+        The held node floats from the auto-zero on, so its charge is the same at every
+        crossing, and at the crossing the input pair is at balance whatever the step. The
+        level it crosses at is then a smooth function of the column step, even where the held
+        node after the transfer is not: at high gain V_TOP sits within the pair's linear range,
+        and the pair's charge, which the step moves with the ramp at its top, moves back as
+        the ramp comes down. So the fall is taken against the column step, measured at the
+        runs' own levels, and not composed of the sweep and the fall at a held level.
+        """
+        return float(self._fall_by_step(column_step))
+
     def ramp_share(self, level):
         """The share of the ramp's fall that reaches the comparator's differential input."""
         return (self.v_top - level) / self.ramp_fall(level)
@@ -246,9 +266,8 @@ class Channel:
         """Comparator delay after the ramp meets the held node, at the line's slope."""
         return float(self._delay(np.clip(common_mode, self.delay_levels.min(), self.delay_levels.max())))
 
-    def crossing(self, level, ramp_start):
-        """The time at which cmp rises, for a held level and a ramp falling from v_top."""
-        fall = float(self.ramp_fall(level))
+    def crossing(self, fall, ramp_start):
+        """The time at which cmp rises, for a ramp that falls from v_top by fall to the crossing."""
         return ramp_start + fall / self.lsb_step * CLOCK + self.crossing_delay(self.v_top - fall)
 
     def hold_coupling(self):
@@ -284,14 +303,18 @@ class Channel:
         global_count = carry_edge - (COUNTER_TOP - self.pedestal)
         return int(np.clip(global_count, 0, FULL_CODE)), ""
 
+    def signal_start(self):
+        """When the signal ramp passes v_top: it starts signal_lead clocks above it."""
+        return SIGNAL_RAMP_START + self.signal_lead * CLOCK
+
     def windows(self):
-        return RESET_RAMP_START + self.d_shift * CLOCK, SIGNAL_RAMP_START + self.d_shift * CLOCK
+        return RESET_RAMP_START + self.d_shift * CLOCK, self.signal_start() + self.d_shift * CLOCK
 
     def reset_decision(self):
-        return self.crossing(self.held_reset, RESET_RAMP_START)
+        return self.crossing(self.fall_for_step(0.0), RESET_RAMP_START)
 
     def signal_decision(self, column_step):
-        return self.crossing(float(self.held_level(column_step)), SIGNAL_RAMP_START)
+        return self.crossing(self.fall_for_step(column_step), self.signal_start())
 
     def convert(self, column_step):
         reset_open, signal_open = self.windows()
@@ -303,7 +326,7 @@ class Channel:
 
     def exact_code(self, column_step):
         """The code before either crossing is rounded to a clock edge."""
-        return self.pedestal + (self.signal_decision(column_step) - SIGNAL_RAMP_START
+        return self.pedestal + (self.signal_decision(column_step) - self.signal_start()
                                 - self.reset_decision() + RESET_RAMP_START) / CLOCK
 
 

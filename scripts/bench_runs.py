@@ -1,6 +1,7 @@
 """Decks of the bench scripts: written into the run's folder, simulated there, and checked."""
 
 import math
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -83,3 +84,14 @@ def read_words(line, prefix, error=RecordError):
         if not math.isfinite(words[name]):
             raise error(f"{prefix} record with a value that is not finite: {line.strip()}")
     return words
+
+
+def unity_gain_only(bench):
+    """Stops a bench whose pedestal and LSB are gain 1's when the sign-off tool sets another gain."""
+    text = os.environ.get("SIGNOFF_GAIN", "1")
+    try:
+        gain = float(text)
+    except ValueError:
+        gain = None
+    if gain != 1:
+        raise SystemExit(f"the {bench} runs at gain 1 only, and SIGNOFF_GAIN is {text}")

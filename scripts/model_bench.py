@@ -13,6 +13,7 @@ from bench_runs import BENCHES, deck, logic_pair, simulate  # noqa: E402
 from model import channel  # noqa: E402
 
 GAINS = (1, 2, 4, 8)
+TRANSFER = 2.30e-6
 
 
 class LineError(ValueError):
@@ -37,6 +38,9 @@ def read_line(text):
     for name, column in columns.items():
         if min(column["t_reset"], column["t_signal"]) <= 0:
             raise LineError(f"the {name} column's comparator did not cross twice")
+        if column["t_reset"] >= TRANSFER or column["t_signal"] <= column["t_reset"]:
+            raise LineError(f"the {name} column's first crossing came at {column['t_reset'] * 1e6:.3f} us, "
+                            f"after the transfer starts, so it had no reset crossing")
     return columns
 
 
@@ -56,6 +60,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--small-step", type=float)
     parser.add_argument("--large-step", type=float)
+    parser.add_argument("--core-runs", type=Path,
+                        help="core_runs.log of an earlier run at the same corner and gain, read in place of running them")
     arguments = parser.parse_args()
 
     gain = read_gain()
@@ -69,9 +75,15 @@ def main():
     gain_settings = folder / "gain_settings.sp"
     gain_settings.write_text(f".param gain={gain}\n")
 
-    core_runs = deck(folder, "core_runs", "model core runs",
-                     [header, netlist, BENCHES / "model" / "core_runs.sp", gain_settings])
-    runs = channel.read_block_runs(simulate(core_runs, folder))
+    if arguments.core_runs is None:
+        core_runs = deck(folder, "core_runs", "model core runs",
+                         [header, netlist, BENCHES / "model" / "core_runs.sp", gain_settings])
+        runs = channel.read_block_runs(simulate(core_runs, folder))
+    else:
+        try:
+            runs = channel.read_block_runs(arguments.core_runs.read_text(errors="replace"))
+        except OSError as error:
+            raise SystemExit(f"cannot read {arguments.core_runs}: {error.strerror}") from None
     if runs["settings"][0]["gain"] != gain:
         raise SystemExit(f"the core runs took the gain {runs['settings'][0]['gain']:g}, not {gain}")
     model = channel.Channel.from_block_runs(runs)

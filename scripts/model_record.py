@@ -5,6 +5,7 @@ import argparse
 import concurrent.futures
 import csv
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -13,8 +14,9 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
 GAINS = (1, 2, 4, 8)
 
-# column steps at unity gain, divided by the gain
-STEP_PAIRS = ((0.02, 0.25), (0.05, 0.35), (0.15, 0.45), (0.2, 0.505))
+# column steps at unity gain, divided by the gain. the largest stays below full scale with
+# the pedestal of 22 at 8x
+STEP_PAIRS = ((0.02, 0.25), (0.05, 0.35), (0.15, 0.45), (0.2, 0.495))
 BENCH_PAIR = (0.1, 0.48)
 
 FIELDS = ("gain", "corner", "step_v", "measured_mv", "transistor_code", "model_code", "difference_lsb", "inl_lsb")
@@ -27,11 +29,14 @@ class RecordError(RuntimeError):
 
 
 def figures(text):
+    """The bench's figures, each a line 'name = number'. Other lines, such as a traceback's, are
+    not figures; a bench that stopped early lacks figures, which the caller finds."""
     values = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name.strip()] = float(value)
+    for name, value in re.findall(r"(?m)^([a-z_]+) = (\S+)$", text):
+        try:
+            values[name] = float(value)
+        except ValueError:
+            continue
     return values
 
 
@@ -57,8 +62,10 @@ def sweep(corner, gain, run, folder, small, large):
         "SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(run / "header.spice"), "SIGNOFF_NETLIST": str(run / "cells.spice"),
         "SIGNOFF_GAIN": str(gain), "SPICE_USERINIT_DIR": str(run.parents[2] / "spice"), "PDK": "ihp-sg13g2",
         "OPENBLAS_NUM_THREADS": "1"}
+    # the core runs are the bench's own, so each sweep runs only its transistor line
     done = subprocess.run([sys.executable, "scripts/model_bench.py", "--small-step", f"{small:.9g}",
-                           "--large-step", f"{large:.9g}"], cwd=ROOT, env=environment, capture_output=True, text=True)
+                           "--large-step", f"{large:.9g}", "--core-runs", str(run / "core_runs.log")],
+                          cwd=ROOT, env=environment, capture_output=True, text=True)
     if done.returncode != 0:
         return None, done.stdout + done.stderr
     return figures(done.stdout), ""

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import bench_runs  # noqa: E402
-from bench_runs import BENCHES, deck, logic_pair, simulate  # noqa: E402
+from bench_runs import BENCHES, unity_gain_only, deck, logic_pair, simulate  # noqa: E402
 from logic_spice import spice_lines  # noqa: E402
 
 ROUTED_NETLIST = ROOT / "build" / "logic" / "column_logic_routed.sp"
@@ -396,6 +396,7 @@ def figures(analog, logic, charges):
 
 
 def main():
+    unity_gain_only("power bench")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     for built in (ROUTED_NETLIST, GLOBAL_COUNT):

@@ -7,7 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from bench_runs import BENCHES, RecordError, deck, logic_pair, read_record, simulate  # noqa: E402
+from bench_runs import BENCHES, unity_gain_only, RecordError, deck, logic_pair, read_record, simulate  # noqa: E402
 
 FULL = "{full_electrons}", "{full_per_kelvin}", "{full_per_volt}"
 DARK = "0", "0", "0"
@@ -78,6 +78,7 @@ def run_case(name, images, header, netlist, folder):
 
 
 def main():
+    unity_gain_only("row bench")
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
 

@@ -16,12 +16,13 @@ OVERDRIVES = [1e-3, 2e-3, 4e-3, 8e-3, 16e-3, 32e-3]
 
 
 def ideal_records(coupling=COUPLING, tau=50e-9, swing=5e-3, threshold=0.5e-3, latency=10e-9, drop_sign=1.0,
-                  gain=1, pedestal=2):
+                  gain=1, pedestal=2, signal_lead=0):
     """Core-run records of a channel with linear coupling, no feedthrough and a comparator that
     is the same at every common mode, so that its delay cancels between the crossings."""
     lsb_step = COUPLING * channel.UNITY_LSB / gain
     v_top = V_AZ + 31 * lsb_step
-    lines = [f"model_run settings v_az={V_AZ} v_top={v_top} lsb_step={lsb_step} d_shift=15 gain={gain} pedestal={pedestal}"]
+    lines = [f"model_run settings v_az={V_AZ} v_top={v_top} lsb_step={lsb_step} d_shift=15 signal_lead={signal_lead} "
+             f"gain={gain} pedestal={pedestal}"]
     lines += [f"model_run drift level={level} rate=0" for level in (V_AZ, V_AZ - 0.53)]
     for k in range(channel.SWEEP_POINTS):
         column = 1.5 - 0.01 * k
@@ -82,8 +83,18 @@ def test_pedestal_shifts_every_code():
     assert levels[207] == pytest.approx(channel.transitions(ideal_channel())[202], abs=1e-7)
 
 
-@pytest.mark.parametrize("name", ["gain", "pedestal"])
-def test_settings_without_gain_or_pedestal_fail(name):
+def test_signal_lead_moves_the_ramp_and_the_window_together():
+    # the signal ramp starts 12 steps above v_top and its window opens 12 clocks later
+    led = channel.Channel.from_block_runs(channel.read_block_runs(ideal_records(gain=8, signal_lead=12)))
+    plain = channel.Channel.from_block_runs(channel.read_block_runs(ideal_records(gain=8)))
+    assert led.windows()[1] - plain.windows()[1] == pytest.approx(12 * channel.CLOCK)
+    for step in (0.0, 0.1001 / 8, 0.5001 / 8):
+        assert led.code(step) == plain.code(step)
+        assert led.exact_code(step) == pytest.approx(plain.exact_code(step), abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["gain", "pedestal", "signal_lead"])
+def test_settings_without_a_gain_setting_fail(name):
     text = re.sub(rf" {name}=\S+", "", ideal_records())
     with pytest.raises(channel.BlockRunError, match=name):
         channel.read_block_runs(text)
@@ -204,6 +215,8 @@ def test_line_records_are_read():
     LINE.replace("code=961", "code=x"),
     "\n".join(line for line in LINE.splitlines() if "large" not in line),
     LINE.replace("t_signal=5.6e-6", "t_signal=-1"),
+    # a reset crossing missed before the transfer: the first crossing is the signal's
+    LINE.replace("t_reset=1.8e-6 t_signal=5.6e-6", "t_reset=5.6e-6 t_signal=5.6e-6"),
 ])
 def test_broken_line_records_fail(broken):
     with pytest.raises(model_bench.LineError):
@@ -222,3 +235,28 @@ def test_other_gains_are_refused(monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_GAIN", text)
     with pytest.raises(SystemExit):
         model_bench.read_gain()
+
+
+def test_missing_core_runs_log_stops_the_bench(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["model_bench.py", "--core-runs", str(tmp_path / "none.log")])
+    with pytest.raises(SystemExit, match="cannot read"):
+        model_bench.main()
+
+
+def test_short_core_runs_log_stops_the_bench(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path))
+    log = tmp_path / "core_runs.log"
+    log.write_text("\n".join(ideal_records().splitlines()[:20]) + "\n")
+    monkeypatch.setattr(sys, "argv", ["model_bench.py", "--core-runs", str(log)])
+    with pytest.raises(channel.BlockRunError):
+        model_bench.main()
+
+
+def test_record_reads_figures_and_skips_other_lines():
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+    import model_record
+    text = "inl_lsb = 0.5\n    columns = read_line(simulate(line, folder))\nstep_code = 202\nstep_mv = twelve\n"
+    assert model_record.figures(text) == {"inl_lsb": 0.5, "step_code": 202.0}

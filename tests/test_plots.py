@@ -154,3 +154,54 @@ def test_power_garbled_values(power_values, tmp_path):
     power_values.write_text("row,where,value,unit,netlist\ncolumn_power,tt,twenty,uW,schematic\n")
     out = tmp_path / "power.png"
     assert_refused(plot("plot_power.py", power_values, "-o", out), out)
+
+
+# gain
+
+GAIN_VALUES = """\
+row,where,value,unit,netlist
+inl,tt,0.125,LSB,layout
+inl,ss_hot,0.2,LSB,layout
+temporal_noise,tt temp=125,0.571,LSB,schematic
+gain_inl,tt gain=2.0,0.3,LSB,layout
+gain_inl,tt gain=4.0,0.4,LSB,layout
+gain_inl,tt gain=8.0,0.6,LSB,layout
+gain_inl,ss_hot gain=2.0,0.4,LSB,layout
+gain_inl,ss_hot gain=4.0,0.9,LSB,layout
+gain_inl,ss_hot gain=8.0,1.2,LSB,layout
+gain_inl,ff_hot gain=8.0,0.7,LSB,layout
+gain_noise,tt gain=2.0 temp=125,0.9,LSB,schematic
+gain_noise,tt gain=4.0 temp=125,1.5,LSB,schematic
+gain_noise,tt gain=8.0 temp=125,2.8,LSB,schematic
+"""
+
+
+@pytest.fixture
+def gain_values(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(GAIN_VALUES)
+    return values
+
+
+def test_gain_plot(gain_values, tmp_path):
+    out = tmp_path / "gain.png"
+    assert_png(plot("plot_gain.py", gain_values, "-o", out), out)
+
+
+@pytest.mark.parametrize("text", [
+    GAIN_VALUES.replace("gain_noise,tt gain=4.0 temp=125,1.5,LSB,schematic\n", ""),
+    GAIN_VALUES.replace("gain_inl,tt gain=8.0,0.6,", "gain_inl,tt gain=8.0,six,"),
+    GAIN_VALUES.replace("gain_inl,tt gain=2.0,0.3,LSB", "gain_inl,tt gain=2.0,0.3,%"),
+    GAIN_VALUES.replace("tt gain=2.0 temp=125", "tt gain=two temp=125"),
+    GAIN_VALUES + "gain_inl,tt gain=2.0,0.35,LSB,layout\n",
+    "row,where,value\ninl,tt,0.125\n",
+])
+def test_gain_plot_refuses_a_short_or_garbled_run(gain_values, tmp_path, text):
+    gain_values.write_text(text)
+    out = tmp_path / "gain.png"
+    assert_refused(plot("plot_gain.py", gain_values, "-o", out), out)
+
+
+def test_gain_plot_missing_values(tmp_path):
+    out = tmp_path / "gain.png"
+    assert_refused(plot("plot_gain.py", tmp_path / "values.csv", "-o", out), out)

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import bench_runs  # noqa: E402
 import row_bench  # noqa: E402
 
 
@@ -65,3 +66,19 @@ def test_flag_errors_add_up():
 def test_broken_records_fail(text):
     with pytest.raises(row_bench.RowError):
         row_bench.read_row_line(text)
+
+
+@pytest.mark.parametrize("text", ["2", "8.0", "one"])
+def test_the_row_bench_refuses_another_gain(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_GAIN", text)
+    with pytest.raises(SystemExit, match="gain 1 only"):
+        row_bench.main()
+
+
+@pytest.mark.parametrize("text", [None, "1", "1.0"])
+def test_unity_gain_passes(monkeypatch, text):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_GAIN", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_GAIN", text)
+    bench_runs.unity_gain_only("row bench")

@@ -8,8 +8,12 @@
 .param col_reset={vdd-1.8}
 
 * pass settings, changed by alterparam between passes
-.param col_drop=0 col_rate=1 ramp_hold={v_top} fall_start=40u step_time=40u step_size=0
+.param col_drop=0 ramp_hold={v_top} fall_start=40u step_time=40u step_size=0
 .param fall_clocks=200 sweep_start=5u
+* the sweep covers the gain's range and a little more in 5.6 us, so that at high gain it
+* moves slowly through the levels at which the ramp's nearness keeps the input pair
+* active and the held node's coupling changes
+.param sweep_span={0.56/gain}
 
 vdda vdda 0 {vdd}
 vcore_a vdda_core 0 {vdd}
@@ -23,6 +27,7 @@ vprobe_az probe_az 0 {v_az}
 vprobe_top probe_top 0 {v_top}
 vprobe_step probe_step 0 {lsb_step}
 vprobe_shift probe_shift 0 {d_shift}
+vprobe_lead probe_lead 0 {signal_lead}
 vprobe_gain probe_gain 0 {gain}
 vprobe_pedestal probe_pedestal 0 {pedestal}
 
@@ -44,9 +49,9 @@ vstep ramp_drive ramp_base pwl(0 0 {step_time} 0 {step_time+5n} {step_size})
 rramp ramp_drive ramp 500
 
 * column: the follower's output resistance and the line's capacitance. it steps
-* down over 0.3 us after the reset crossing, or falls at col_rate V/us from sweep_start.
+* down over 0.3 us after the reset crossing, or falls by sweep_span over 5.6 us from sweep_start.
 vpixel pixel 0 pwl(0 {col_reset} 1.8u {col_reset} 2.1u {col_reset-col_drop}
-+ {sweep_start} {col_reset-col_drop} {sweep_start+0.56u/col_rate} {col_reset-col_drop-0.56})
++ {sweep_start} {col_reset-col_drop} {sweep_start+5.6u} {col_reset-col_drop-sweep_span})
 rpixel pixel col 40k
 ccol col 0 1.5p
 
@@ -71,7 +76,6 @@ save v(ramp) v(xcore.top) v(col) v(cmp) v(vddd) v(probe_az) v(probe_top) v(probe
 * sweep: the held node against the column with the ramp above it, and the
 * held node's drift at both ends of the range
 alterparam col_drop=0
-alterparam col_rate=0.1
 alterparam sweep_start=5u
 reset
 tran 1n 13.6u 0 5n
@@ -97,8 +101,9 @@ let value = v(probe_gain)[0]
 set gain = "$&value"
 let v_az = v(probe_az)[0]
 let d_shift = v(probe_shift)[0]
+let signal_lead = v(probe_lead)[0]
 let pedestal = v(probe_pedestal)[0]
-echo "model_run settings v_az=$&v_az v_top=$ramp_top lsb_step=$lsb_step d_shift=$&d_shift gain=$gain pedestal=$&pedestal"
+echo "model_run settings v_az=$&v_az v_top=$ramp_top lsb_step=$lsb_step d_shift=$&d_shift signal_lead=$&signal_lead gain=$gain pedestal=$&pedestal"
 meas tran drift_start find v(xcore.top) at=2.4u
 meas tran drift_end find v(xcore.top) at=4.9u
 let droop_high = (drift_end - drift_start) / 2.5u
@@ -126,7 +131,6 @@ foreach drop 0 0.12 0.24 0.36 0.46 0.555
   set column_drop = "$&column_drop"
   let clocks = $drop * 2100 + 150
   alterparam col_drop=$column_drop
-  alterparam col_rate=1
   alterparam sweep_start=40u
   alterparam ramp_hold=$ramp_top
   alterparam fall_start=3.35u

@@ -42,6 +42,9 @@ xlogic clk logic_rst_n reset_window signal_window d_cmp_small d_cmp_large
 + valid_large overrange_large reset_miss_large
 + vddd 0 logic_pair
 
+* the codes are read as the signal window closes, at every gain
+.csparam code_read={3.35u+(signal_lead+d_shift+1100)*10n}
+
 .ic v(xsmall.top)={v_az} v(xsmall.bottom)={col_reset} v(xlarge.top)={v_az} v(xlarge.bottom)={col_reset}
 
 .control
@@ -49,10 +52,11 @@ save cmp_small cmp_large col_small col_large vdda vddd ramp
 + xsmall.top xsmall.bottom xlarge.top xlarge.bottom xrest_core.top xrest_core.bottom
 + small9 small8 small7 small6 small5 small4 small3 small2 small1 small0 valid_small overrange_small reset_miss_small
 + large9 large8 large7 large6 large5 large4 large3 large2 large1 large0 valid_large overrange_large reset_miss_large
-tran 1n 14.45u 0 5n
+let stop = code_read + 50n
+tran 1n $&stop 0 5n
 set held_cores = ( xrest_core )
 set code_columns = ( small large )
-let code_time = 14.4u
+let code_time = code_read
 .endc
 .include ../line_checks.sp
 .control

@@ -60,9 +60,10 @@ set held_cores = ( xdark.xchannel.xcore xstep.xchannel.xcore xrest_core )
 set code_columns = ( dark step )
 let code_time = 31.76u
 .endc
+.csparam code_pedestal={pedestal}
 .include ../line_checks.sp
 .control
-let pedestal = 2
+let pedestal = code_pedestal
 let line = 17.36u
 
 * the judged row's crossings on cmp

@@ -29,15 +29,17 @@ The core (C_H, both switches, the preamplifier and the gain stage) is drawn in M
 | Auto-zero loop phase margin | at least 60 deg | 87.0 | 86.4 (ff_hot) | extracted core | stability |
 | Temporal noise at 125 C, estimate | at most 0.8 LSB | 0.57 | 0.59 (ff_hot) | schematic | noise |
 | Column power, full-scale line, routed logic, with the bias masters' share | at most 30 uW | 26.7 | tt only | extracted core, routed logic | power |
-| INL over 1024 codes, column-referred | at most 1 LSB | 0.13 | 0.16 (ff_hot) | model | model |
+| INL over 1024 codes, column-referred | at most 1 LSB | 0.12 | 0.15 (ff_hot) | model | model |
 | Model against transistors, 100 mV step code | at most 4 LSB | 0 | 1 (ss_cold) | model, extracted core | model |
 | Worst setup and hold slack, slow and fast, 5% derate | at least 0 ns | 0.000, 0.129 (see the datasheet) | no corners | routed logic | flow |
 | Routing and antenna violations | none | 0 | no corners | routed logic | flow |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | no corners | RTL, gates, routed | logic |
 
+Analog gains of 2, 4 and 8 come from the ramp's slope alone, with the ramp's top, the windows' shift, the signal ramp's lead and the pedestal of each gain in `benches/ramp_settings.sp`. The specification's rows stay at unity gain, and the project's own rows judge the other gains at every corner: the step and full-scale codes, the black level, the dark code above the pedestal, the reset crossing's margin in its window, and the INL and the model's agreement at tt and ss_hot. The datasheet's section Analog gain gives the table and what is not met.
+
 The noise figure is an estimate from `.noise` plus kTC of C_H, since ngspice devices are silent in a transient run. The project's own rows and goals hold the design review's figures: the held state that each line bench sets, the early-crossing flag, the black level (1.94 LSB or more), the FD droop (0.40 LSB or less), the FD peak margin, a full-scale step's code (within 0.52%), the power line's code (within 0.08%) and flags, the cells on the free-running clock net (2, the two clock gates), and the dark code's sigma with the rounding of its crossings. The `row` bench holds the conversion rows after a full-scale and after a dark row and with the rest of the row at full scale, and its goals bound the row change (0.001 LSB at most) and the streak that a bright rest of the row leaves on a dark column (0.096 LSB at most), each at 0.25 LSB. The datasheet's section Integration in the row gives the bias network and ramp drive that the column needs on a chip, and its section Layout says what may run over the slice.
 
-A full-scale pixel's temporal noise at 125 C, 0.91 to 1.04 LSB, misses the project's goal of 0.8 LSB, so `signoff run signoff/boncolumn.toml` ends SIGNOFF OPEN with that goal listed in `signoff/pending`, which CI prints. The list also holds the findings of the design review that are not built yet (the supplies and returns as lines, the gain stage's own supply, the logic tile at the slice's pitch, and the whole slice).
+A full-scale pixel's temporal noise at 125 C, 0.91 to 1.04 LSB, misses the project's goal of 0.8 LSB, and at 8x and ss_hot the model's INL, 1.20 LSB, misses the project's 1 LSB, so `signoff run signoff/boncolumn.toml` ends SIGNOFF OPEN with both listed in `signoff/pending`, which CI prints. The list also holds the findings of the design review that are not built yet (the supplies and returns as lines, the gain stage's own supply, the logic tile at the slice's pitch, and the whole slice).
 
 ## Use
 
@@ -48,7 +50,7 @@ make convert      # builds the logic and converts a dark and a 100 mV row at typ
 .ci/run           # installs what it needs, builds, runs the sign-off and the tests
 ```
 
-`make test` runs the short tests of the project's scripts and the model alone. `make flow` takes the column logic through the stock OpenROAD flow into `build/flow`, and `make model-record` runs the model bench at every corner and then its transistor line for eight more column steps, writing `build/model_record/summary.csv`. The plots in `doc/` are made by `scripts/plot_*.py` from named runs, and the datasheet gives each command. They need matplotlib, which `requirements.txt` lists. `make layout` draws the core into `build/layout/core.gds`, and `scripts/plot_core_layout.py` (run with `$PYTHON_EXE`, which has the klayout module) makes `doc/core_layout.png` from it. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and the design notes record its results. `make power-whole` runs the power line with the analog blocks and the routed logic on transistors in one run, the reference for the power bench's two parts.
+`make test` runs the short tests of the project's scripts and the model alone. `make flow` takes the column logic through the stock OpenROAD flow into `build/flow`, and `make model-record` runs the model bench at every gain and corner and then its transistor line for eight more column steps, writing `build/model_record/summary.csv`. `make gain-record` runs the dark bench's 30 mismatch samples at 8x at every corner and the conversion and full-scale benches at 8x at the crossing corners, and prints the reset crossing's spread. The plots in `doc/` are made by `scripts/plot_*.py` from named runs, and the datasheet gives each command. They need matplotlib, which `requirements.txt` lists. `make layout` draws the core into `build/layout/core.gds`, and `scripts/plot_core_layout.py` (run with `$PYTHON_EXE`, which has the klayout module) makes `doc/core_layout.png` from it. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges, outside CI, and the design notes record its results. `make power-whole` runs the power line with the analog blocks and the routed logic on transistors in one run, the reference for the power bench's two parts.
 
 ## Sign-off
 
