@@ -27,7 +27,7 @@ xstep vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
 
 * the ramp's shift setting, for the figures
 vdshift dshift 0 {d_shift}
-.csparam code_pedestal={pedestal} signal_pass={3.35u+signal_lead*10n} column_lsb={lsb}
+.csparam code_pedestal={pedestal} signal_pass={3.35u+signal_head*10n} column_lsb={lsb}
 
 xlogic clk logic_rst_n reset_window signal_window d_cmp_dark d_cmp_step
 + dark9 dark8 dark7 dark6 dark5 dark4 dark3 dark2 dark1 dark0

@@ -21,10 +21,10 @@ xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
 xdark vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
 + fd line_top col cmp d_cmp 0 lit_column electrons=0
 
-.csparam code_pedestal={pedestal} signal_pass={3.35u+signal_lead*10n}
+.csparam code_pedestal={pedestal} signal_pass={3.35u+signal_head*10n}
 * the code is read 100 clocks after the signal window opens, past a dark column's carry
 * at every gain
-.csparam code_read={3.35u+(signal_lead+d_shift+100)*10n}
+.csparam code_read={3.35u+(signal_head+d_shift+100)*10n}
 vdshift dshift 0 {d_shift}
 
 * the image's second column sees no crossing

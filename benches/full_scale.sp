@@ -23,11 +23,11 @@ xfull vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
 + fd line_top col cmp d_cmp 0 lit_column electrons={full_electrons}
 + per_kelvin={full_per_kelvin} per_volt={full_per_volt}
 
-.csparam code_pedestal={pedestal} signal_pass={3.35u+signal_lead*10n} column_lsb={lsb}
+.csparam code_pedestal={pedestal} signal_pass={3.35u+signal_head*10n} column_lsb={lsb}
 * the codes are read 12 ns after the gain's signal window closes, once an unlatched column
 * has taken full scale, and the run ends before the global count returns to 0. at 4x and
 * ss_cold, d_cosim stopped on that return with a time reversal.
-.csparam code_read={3.35u+(signal_lead+d_shift+1100)*10n+12n}
+.csparam code_read={3.35u+(signal_head+d_shift+1100)*10n+12n}
 
 * the image's second column sees no crossing
 aidle [0] [d_idle] idle_bridge

@@ -13,5 +13,5 @@ xrow sel rst_n tx vss row_lines row_start={row_start} wire_c=0.5p
 xswitches s1 s2 vss column_switches
 xrest_switches rest_s1 rest_s2 vss column_switches columns=1279
 xlogic clk logic_rst_n reset_window signal_window vss logic_controls
-xramp ramp vss ramp_generator v_az={v_az} v_top={v_top} lsb_step={lsb_step} signal_lead={signal_lead}
+xramp ramp vss ramp_generator v_az={v_az} v_top={v_top} lsb_step={lsb_step} signal_head={signal_head}
 .ends line_bench

@@ -40,7 +40,7 @@ xswitches s1 s2 vss column_switches
 * driver there. 200 ohm into 10 fF here would set a time step of picoseconds at every
 * edge and slow a line run by more than twice.
 .subckt logic_controls clk logic_rst_n reset_window signal_window vss
-.param reset_open={1.5u+d_shift*10n} signal_open={3.35u+(signal_lead+d_shift)*10n}
+.param reset_open={1.5u+d_shift*10n} signal_open={3.35u+(signal_head+d_shift)*10n}
 vclk clk vss pulse(0 {vddd} 5n 0.2n 0.2n 4.8n 10n)
 vrstn rstn_drive vss pwl(0 0 20n 0 20.2n {vddd})
 vrw rw_drive vss pwl(0 0 {reset_open} 0 {reset_open+0.2n} {vddd}
@@ -56,14 +56,14 @@ csw signal_window vss 10f
 .ends logic_controls
 
 * ramp: idle at v_az, top at v_top, falls lsb_step each 10 ns clock. the signal ramp
-* starts signal_lead steps above v_top and passes it signal_lead clocks later. through a 500 ohm
+* starts signal_head steps above v_top and passes it signal_head clocks later. through a 500 ohm
 * buffer a row whose rest is bright reads a dark column 1.1 LSB higher, since the 1280
 * comparator inputs load the ramp by their held levels. each edge's buffer is therefore
 * 50 ohm, and the line is 3.8 mm of 3 um Metal3 (110 ohm).
 .param ramp_buffer_r=50 ramp_line_r=110
 
-.subckt ramp_generator ramp vss v_az=0.8 v_top=0.816 lsb_step=0.485m signal_lead=0
-.param signal_top={v_top+signal_lead*lsb_step}
+.subckt ramp_generator ramp vss v_az=0.8 v_top=0.816 lsb_step=0.485m signal_head=0
+.param signal_top={v_top+signal_head*lsb_step}
 vramp ramp_drive vss pwl(0 {v_az} 1.450u {v_az} 1.452u {v_top} 1.500u {v_top}
 + 2.140u {v_top-64*lsb_step} 2.300u {v_top-64*lsb_step} 2.302u {signal_top}
 + 3.350u {signal_top} 14.350u {signal_top-1100*lsb_step} 14.550u {signal_top-1100*lsb_step}

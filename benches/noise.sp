@@ -49,7 +49,7 @@ lhold out top 1e12
 vramp ramp_drive 0 dc {v_az} ac 1
 rramp ramp_drive ramp {(ramp_buffer_r + ramp_line_r/2)/2}
 
-.csparam g_net={g_net} column_lsb_uv={lsb*1e6} code_pedestal={pedestal} signal_pass={3.35u+signal_lead*10n}
+.csparam g_net={g_net} column_lsb_uv={lsb*1e6} code_pedestal={pedestal} signal_pass={3.35u+signal_head*10n}
 
 .control
 
@@ -57,7 +57,7 @@ rramp ramp_drive ramp {(ramp_buffer_r + ramp_line_r/2)/2}
 let kelvin = $temp + 273.15
 let ktc_uv = sqrt(1.380649e-23 * kelvin / 250f) * 1e6
 
-* decision intervals. the two ramps pass v_top 1.85 us apart, plus the signal ramp's lead,
+* decision intervals. the two ramps pass v_top 1.85 us apart, plus the signal ramp's head start,
 * and code 1023 lies 1023 - P clocks above the pedestal P.
 let interval_dark = signal_pass - 1.50u
 let interval_full_scale = interval_dark + (1023 - code_pedestal) * 10n

@@ -23,9 +23,9 @@
 *              not see and which is 19 steps at 8x, so d_shift centres the reset crossings
 *              of the conversion bench over the four corners and, at 8x, of the dark
 *              bench's mismatch samples instead
-* signal_lead  steps by which the signal ramp starts above V_TOP, so that at 8x it clears
+* signal_head  steps by which the signal ramp starts above V_TOP, so that at 8x it clears
 *              the column still settling from the transfer, the most that keeps the dark
-*              code within P + 1.5 LSB at ss_cold. it passes V_TOP signal_lead clocks
+*              code within P + 1.5 LSB at ss_cold. it passes V_TOP signal_head clocks
 *              later, and its window opens as much later, so the code is unchanged
 * pedestal     the global count's offset: the smallest whole number that keeps the dark
 *              code three times the noise estimate at 125 C above zero at every corner,
@@ -34,6 +34,6 @@
 * and stops the run
 .param top_above={31*lsb_step}
 .param d_shift={gain==1 ? 15 : gain==2 ? 17 : gain==4 ? 20 : gain==8 ? 23 : -1000}
-.param signal_lead={gain==8 ? 16 : 0}
+.param signal_head={gain==8 ? 16 : 0}
 .param pedestal={gain==1 ? 2 : gain==2 ? 6 : gain==4 ? 14 : gain==8 ? 22 : 0}
 .param v_top={v_az+top_above}

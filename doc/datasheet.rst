@@ -159,8 +159,8 @@ reads 2. A code below zero reads 0, and a line with no signal crossing reads
 1023 with overrange set.
 
 The table is at unity gain. At gain g the reset window opens d clocks after
-the reset ramp starts to fall, the signal ramp starts signal_lead steps above
-V_TOP and its window opens signal_lead + d clocks after it starts to fall,
+the reset ramp starts to fall, the signal ramp starts signal_head steps above
+V_TOP and its window opens signal_head + d clocks after it starts to fall,
 and the global count takes the gain's pedestal, all as Analog gain gives
 them. The shared global counter, a bench model here, takes P as a 5-bit
 input, 0 to 31.

@@ -609,7 +609,7 @@ Gain modes
 ----------
 
 At gain g of 2, 4 or 8 the ramp falls G x 0.5 mV / g a clock, and V_TOP,
-d, the signal ramp's lead and the pedestal are set for each gain in
+d, the signal ramp's head start and the pedestal are set for each gain in
 ``benches/ramp_settings.sp``. The figures below are from ``signoff sim
 signoff/boncolumn.toml conversion full_scale --corner CORNER --at gain=G``
 at each gain and corner unless they name another run.
@@ -638,8 +638,8 @@ No signal crossing at 8x and ss_hot
    level, above the ramp's top. Raising V_TOP to 3 mV over V_AZ at 8x, with
    d of 43, moved the ff_hot reset decision to 2.326 us, after the transfer
    starts at 2.30 us, and was not taken. The signal ramp now starts
-   signal_lead steps above V_TOP, where it sits from the transfer on, and
-   its window opens as many clocks later, so the code is unchanged. Leads
+   signal_head steps above V_TOP, where it sits from the transfer on, and
+   its window opens as many clocks later, so the code is unchanged. Head starts
    of 8 to 24 steps were run at 8x:
 
    - 24 steps, V_TOP 27 steps, d 22: every corner converted, but the dark
@@ -658,8 +658,8 @@ No signal crossing at 8x and ss_hot
      + 1.36 and - 4.07 LSB at tt, ss_hot, ss_cold and ff_hot;
    - 20 steps, d 23: P + 1.53 LSB at ss_cold, past the goal.
 
-   A lead of 16 steps is taken, the most that holds the dark code at
-   ss_cold. The early sample at ss_hot stays listed. With d, the lead opens
+   A head start of 16 steps is taken, the most that holds the dark code at
+   ss_cold. The early sample at ss_hot stays listed. With d, the head start opens
    the 8x signal window at 3.74 us, and it closes at 14.74 us, after the
    ramp has returned to V_AZ (14.55 us) and S1 has opened (14.60 us). A held
    level below the ramp's end then never crosses and reads 1023 with
@@ -695,13 +695,13 @@ Model INL at high gain
    transfer is not. The model now takes the fall against the column step at
    its six level runs. The INL at 8x and tt became 0.47 LSB and at unity
    gain 0.117 LSB (0.125 before), and on transistors 2.5 mV and 6.25 mV
-   steps at 8x and tt read 66 and 126 against the model's 65 and 125 (lead
+   steps at 8x and tt read 66 and 126 against the model's 65 and 125 (head start
    of 12 steps, P of 25).
 
 Counter width at 8x
    The dark bench's 30 mismatch samples at 8x put the reset crossing on
    clocks 5.67 to 19.40 at ss_cold and 32.06 to 49.43 at ff_hot with d of 26
-   (``make gain-record``, lead of 12 steps), a margin of 5.2 clocks at
+   (``make gain-record``, head start of 12 steps), a margin of 5.2 clocks at
    ss_cold against the 8 that the window needs. d of 23 moves every
    crossing 3 clocks later and leaves 8.17 clocks at ss_cold and 8.07 at
    ff_hot, so the 6-bit counter stays. The margin is thin: three sigma from

@@ -22,7 +22,7 @@ FULL_CODE = 1023
 COUNTER_TOP = 63
 
 # what the core runs must hold
-SETTINGS = ("v_az", "v_top", "lsb_step", "d_shift", "signal_lead", "gain", "pedestal")
+SETTINGS = ("v_az", "v_top", "lsb_step", "d_shift", "signal_head", "gain", "pedestal")
 SWEEP_POINTS = 57
 DRIFT_POINTS = 2
 MIN_LEVELS = 3
@@ -166,7 +166,7 @@ class Channel:
     v_top: float
     lsb_step: float
     d_shift: float
-    signal_lead: float
+    signal_head: float
     lsb: float
     pedestal: int
     column_drop: np.ndarray
@@ -222,7 +222,7 @@ class Channel:
         comparator = Comparator.fit([level["cm"] for level in levels], steps)
         return cls(
             v_az=settings["v_az"], v_top=settings["v_top"], lsb_step=settings["lsb_step"], d_shift=settings["d_shift"],
-            signal_lead=settings["signal_lead"], lsb=UNITY_LSB / settings["gain"], pedestal=round(settings["pedestal"]),
+            signal_head=settings["signal_head"], lsb=UNITY_LSB / settings["gain"], pedestal=round(settings["pedestal"]),
             column_drop=drop, held_drop=tops[0] - tops, held_reset=held_reset,
             fall_levels=np.array([level["top"] for level in levels]),
             fall=np.array([level["zero_clocks"] for level in levels]) * settings["lsb_step"],
@@ -304,8 +304,8 @@ class Channel:
         return int(np.clip(global_count, 0, FULL_CODE)), ""
 
     def signal_start(self):
-        """When the signal ramp passes v_top: it starts signal_lead clocks above it."""
-        return SIGNAL_RAMP_START + self.signal_lead * CLOCK
+        """When the signal ramp passes v_top: it starts signal_head clocks above it."""
+        return SIGNAL_RAMP_START + self.signal_head * CLOCK
 
     def windows(self):
         return RESET_RAMP_START + self.d_shift * CLOCK, self.signal_start() + self.d_shift * CLOCK

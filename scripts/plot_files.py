@@ -1,11 +1,25 @@
 """Reading run files and writing figures for the plot scripts, with a plain message on any fault."""
 
+import csv
 import re
 
 
 def read_text(path):
     try:
         return path.read_text(errors="replace")
+    except OSError as error:
+        raise SystemExit(f"cannot read {path}: {error.strerror}") from None
+
+
+def values_rows(path):
+    """The rows of a run's spec/values.csv, each a dict with row, where, value and unit at least."""
+    try:
+        with open(path, newline="") as stream:
+            reader = csv.DictReader(stream)
+            missing = [name for name in ("row", "where", "value", "unit") if name not in (reader.fieldnames or [])]
+            if missing:
+                raise SystemExit(f"{path} has no column {', '.join(missing)}")
+            return list(reader)
     except OSError as error:
         raise SystemExit(f"cannot read {path}: {error.strerror}") from None
 

@@ -2,7 +2,6 @@
 against the analog gain, from a run's spec/values.csv."""
 
 import argparse
-import csv
 from pathlib import Path
 
 import matplotlib
@@ -36,18 +35,6 @@ def place(where):
     return corner, values
 
 
-def read_rows(path):
-    try:
-        with open(path, newline="") as stream:
-            reader = csv.DictReader(stream)
-            missing = [name for name in ("row", "where", "value", "unit") if name not in (reader.fieldnames or [])]
-            if missing:
-                raise SystemExit(f"{path} has no column {', '.join(missing)}")
-            return list(reader)
-    except OSError as error:
-        raise SystemExit(f"cannot read {path}: {error.strerror}") from None
-
-
 def figure_by_gain(rows, names, unit, path, corner=CORNER):
     """One value at the corner for each gain, from the row that the gain names; gain 1 where no gain is set."""
     found = {}
@@ -76,7 +63,7 @@ def main():
     parser.add_argument("-o", "--out", default="doc/gain.png")
     arguments = parser.parse_args()
 
-    rows = read_rows(Path(arguments.values))
+    rows = plot_files.values_rows(Path(arguments.values))
     inl = {corner: figure_by_gain(rows, INL_ROWS, "LSB", arguments.values, corner) for corner in INL_CORNERS}
     noise = figure_by_gain(rows, NOISE_ROWS, "LSB", arguments.values)
     gains = list(GAINS)

@@ -2,7 +2,6 @@
 the power bench's command.log beside it."""
 
 import argparse
-import csv
 from pathlib import Path
 
 import matplotlib
@@ -27,15 +26,7 @@ PARTS = {
 
 
 def read_total(path):
-    try:
-        with open(path, newline="") as stream:
-            reader = csv.DictReader(stream)
-            missing = [name for name in ("row", "where", "value", "unit") if name not in (reader.fieldnames or [])]
-            if missing:
-                raise SystemExit(f"{path} has no column {', '.join(missing)}")
-            rows = [row for row in reader if row["row"] == ROW and row["where"] == CORNER]
-    except OSError as error:
-        raise SystemExit(f"cannot read {path}: {error.strerror}") from None
+    rows = [row for row in plot_files.values_rows(path) if row["row"] == ROW and row["where"] == CORNER]
 
     if len(rows) != 1:
         raise SystemExit(f"{path} has {len(rows)} rows {ROW} at {CORNER}; one is needed")

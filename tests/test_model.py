@@ -16,12 +16,12 @@ OVERDRIVES = [1e-3, 2e-3, 4e-3, 8e-3, 16e-3, 32e-3]
 
 
 def ideal_records(coupling=COUPLING, tau=50e-9, swing=5e-3, threshold=0.5e-3, latency=10e-9, drop_sign=1.0,
-                  gain=1, pedestal=2, signal_lead=0):
+                  gain=1, pedestal=2, signal_head=0):
     """Core-run records of a channel with linear coupling, no feedthrough and a comparator that
     is the same at every common mode, so that its delay cancels between the crossings."""
     lsb_step = COUPLING * channel.UNITY_LSB / gain
     v_top = V_AZ + 31 * lsb_step
-    lines = [f"model_run settings v_az={V_AZ} v_top={v_top} lsb_step={lsb_step} d_shift=15 signal_lead={signal_lead} "
+    lines = [f"model_run settings v_az={V_AZ} v_top={v_top} lsb_step={lsb_step} d_shift=15 signal_head={signal_head} "
              f"gain={gain} pedestal={pedestal}"]
     lines += [f"model_run drift level={level} rate=0" for level in (V_AZ, V_AZ - 0.53)]
     for k in range(channel.SWEEP_POINTS):
@@ -83,9 +83,9 @@ def test_pedestal_shifts_every_code():
     assert levels[207] == pytest.approx(channel.transitions(ideal_channel())[202], abs=1e-7)
 
 
-def test_signal_lead_moves_the_ramp_and_the_window_together():
+def test_signal_head_moves_the_ramp_and_the_window_together():
     # the signal ramp starts 12 steps above v_top and its window opens 12 clocks later
-    led = channel.Channel.from_block_runs(channel.read_block_runs(ideal_records(gain=8, signal_lead=12)))
+    led = channel.Channel.from_block_runs(channel.read_block_runs(ideal_records(gain=8, signal_head=12)))
     plain = channel.Channel.from_block_runs(channel.read_block_runs(ideal_records(gain=8)))
     assert led.windows()[1] - plain.windows()[1] == pytest.approx(12 * channel.CLOCK)
     for step in (0.0, 0.1001 / 8, 0.5001 / 8):
@@ -93,7 +93,7 @@ def test_signal_lead_moves_the_ramp_and_the_window_together():
         assert led.exact_code(step) == pytest.approx(plain.exact_code(step), abs=1e-6)
 
 
-@pytest.mark.parametrize("name", ["gain", "pedestal", "signal_lead"])
+@pytest.mark.parametrize("name", ["gain", "pedestal", "signal_head"])
 def test_settings_without_a_gain_setting_fail(name):
     text = re.sub(rf" {name}=\S+", "", ideal_records())
     with pytest.raises(channel.BlockRunError, match=name):

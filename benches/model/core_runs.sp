@@ -27,7 +27,7 @@ vprobe_az probe_az 0 {v_az}
 vprobe_top probe_top 0 {v_top}
 vprobe_step probe_step 0 {lsb_step}
 vprobe_shift probe_shift 0 {d_shift}
-vprobe_lead probe_lead 0 {signal_lead}
+vprobe_head probe_head 0 {signal_head}
 vprobe_gain probe_gain 0 {gain}
 vprobe_pedestal probe_pedestal 0 {pedestal}
 
@@ -101,9 +101,9 @@ let value = v(probe_gain)[0]
 set gain = "$&value"
 let v_az = v(probe_az)[0]
 let d_shift = v(probe_shift)[0]
-let signal_lead = v(probe_lead)[0]
+let signal_head = v(probe_head)[0]
 let pedestal = v(probe_pedestal)[0]
-echo "model_run settings v_az=$&v_az v_top=$ramp_top lsb_step=$lsb_step d_shift=$&d_shift signal_lead=$&signal_lead gain=$gain pedestal=$&pedestal"
+echo "model_run settings v_az=$&v_az v_top=$ramp_top lsb_step=$lsb_step d_shift=$&d_shift signal_head=$&signal_head gain=$gain pedestal=$&pedestal"
 meas tran drift_start find v(xcore.top) at=2.4u
 meas tran drift_end find v(xcore.top) at=4.9u
 let droop_high = (drift_end - drift_start) / 2.5u

@@ -43,7 +43,7 @@ xlogic clk logic_rst_n reset_window signal_window d_cmp_small d_cmp_large
 + vddd 0 logic_pair
 
 * the codes are read as the signal window closes, at every gain
-.csparam code_read={3.35u+(signal_lead+d_shift+1100)*10n}
+.csparam code_read={3.35u+(signal_head+d_shift+1100)*10n}
 
 .ic v(xsmall.top)={v_az} v(xsmall.bottom)={col_reset} v(xlarge.top)={v_az} v(xlarge.bottom)={col_reset}
 

@@ -35,7 +35,7 @@ The core (C_H, both switches, the preamplifier and the gain stage) is drawn in M
 | Routing and antenna violations | none | 0 | no corners | routed logic | flow |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | no corners | RTL, gates, routed | logic |
 
-Analog gains of 2, 4 and 8 come from the ramp's slope alone, with the ramp's top, the windows' shift, the signal ramp's lead and the pedestal of each gain in `benches/ramp_settings.sp`. The specification's rows stay at unity gain, and the project's own rows judge the other gains at every corner: the step and full-scale codes, the black level, the dark code above the pedestal, the reset crossing's margin in its window, and the INL and the model's agreement at tt and ss_hot. The datasheet's section Analog gain gives the table and what is not met.
+Analog gains of 2, 4 and 8 come from the ramp's slope alone, with the ramp's top, the windows' shift, the signal ramp's head start and the pedestal of each gain in `benches/ramp_settings.sp`. The specification's rows stay at unity gain, and the project's own rows judge the other gains at every corner: the step and full-scale codes, the black level, the dark code above the pedestal, the reset crossing's margin in its window, and the INL and the model's agreement at tt and ss_hot. The datasheet's section Analog gain gives the table and what is not met.
 
 The noise figure is an estimate from `.noise` plus kTC of C_H, since ngspice devices are silent in a transient run. The project's own rows and goals hold the design review's figures: the held state that each line bench sets, the early-crossing flag, the black level (1.94 LSB or more), the FD droop (0.40 LSB or less), the FD peak margin, a full-scale step's code (within 0.52%), the power line's code (within 0.08%) and flags, the cells on the free-running clock net (2, the two clock gates), and the dark code's sigma with the rounding of its crossings. The `row` bench holds the conversion rows after a full-scale and after a dark row and with the rest of the row at full scale, and its goals bound the row change (0.001 LSB at most) and the streak that a bright rest of the row leaves on a dark column (0.096 LSB at most), each at 0.25 LSB. The datasheet's section Integration in the row gives the bias network and ramp drive that the column needs on a chip, and its section Layout says what may run over the slice.
 
