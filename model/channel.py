@@ -182,7 +182,6 @@ class Channel:
     comparator: Comparator
 
     def __post_init__(self):
-        self._held = PchipInterpolator(self.column_drop, self.held_drop, extrapolate=True)
         order = np.argsort(self.fall_levels)
         self._fall = PchipInterpolator(self.fall_levels[order], self.fall[order], extrapolate=True)
         self._fall_by_step = PchipInterpolator(self.level_steps, self.fall, extrapolate=True)
@@ -232,10 +231,6 @@ class Channel:
             comparator=comparator)
 
     # held node
-    def held_level(self, column_step):
-        """The held node after the transfer, with the ramp at its top."""
-        return self.held_reset - self._held(column_step)
-
     def ramp_fall(self, level):
         """How far the ramp falls from v_top before it meets a held level.
 
