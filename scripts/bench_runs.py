@@ -86,12 +86,24 @@ def read_words(line, prefix, error=RecordError):
     return words
 
 
-def unity_gain_only(bench):
-    """Stops a bench whose pedestal and LSB are gain 1's when the sign-off tool sets another gain."""
+GAINS = (1, 2, 4, 8)
+
+
+def read_gain(gains=GAINS):
+    """The analog gain that the sign-off tool sets for a command bench, 1 where it sets none."""
     text = os.environ.get("SIGNOFF_GAIN", "1")
     try:
         gain = float(text)
     except ValueError:
         gain = None
-    if gain != 1:
-        raise SystemExit(f"the {bench} runs at gain 1 only, and SIGNOFF_GAIN is {text}")
+    if gain not in gains:
+        raise SystemExit(f"SIGNOFF_GAIN={text} is not one of the gains {', '.join(map(str, gains))}")
+    return int(gain)
+
+
+def unity_gain_only(bench):
+    """Stops a bench whose pedestal and LSB are gain 1's when the sign-off tool sets another gain."""
+    try:
+        read_gain((1,))
+    except SystemExit:
+        raise SystemExit(f"the {bench} runs at gain 1 only, and SIGNOFF_GAIN is {os.environ['SIGNOFF_GAIN']}") from None

@@ -9,10 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
-from bench_runs import BENCHES, deck, logic_pair, simulate  # noqa: E402
+from bench_runs import BENCHES, deck, logic_pair, read_gain, simulate  # noqa: E402
 from model import channel  # noqa: E402
 
-GAINS = (1, 2, 4, 8)
 TRANSFER = 2.30e-6
 
 
@@ -42,18 +41,6 @@ def read_line(text):
             raise LineError(f"the {name} column's first crossing came at {column['t_reset'] * 1e6:.3f} us, "
                             f"after the transfer starts, so it had no reset crossing")
     return columns
-
-
-def read_gain():
-    """The analog gain of the run, 1 unless the sign-off tool sets another."""
-    text = os.environ.get("SIGNOFF_GAIN", "1")
-    try:
-        gain = float(text)
-    except ValueError:
-        gain = None
-    if gain not in GAINS:
-        raise SystemExit(f"SIGNOFF_GAIN={text} is not one of the gains {', '.join(map(str, GAINS))}")
-    return int(gain)
 
 
 def main():

@@ -11,8 +11,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from bench_runs import GAINS  # noqa: E402
+
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot")
-GAINS = (1, 2, 4, 8)
 
 # column steps at unity gain, divided by the gain. the largest stays below full scale with
 # the pedestal of 22 at 8x

@@ -10,10 +10,10 @@ matplotlib.use("Agg")
 
 import matplotlib.pyplot as plt  # noqa: E402
 import plot_files  # noqa: E402
+from bench_runs import GAINS  # noqa: E402
 
 CORNER = "tt"
 INL_CORNERS = ("tt", "ss_hot")
-GAINS = (1, 2, 4, 8)
 UNITY_LSB_UV = 500.0
 INL_LIMIT_LSB = 1.0
 
