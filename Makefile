@@ -170,9 +170,15 @@ $(LAYOUT_BUILD)/core.gds: layout/core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(LAYOUT_BUILD)/core.log 2>&1
 	@test -s $@ || { tail -20 $(LAYOUT_BUILD)/core.log; exit 1; }
 
-# one line of a dark and a 100 mV column at typical
+# one line of a dark and a 100 mV column at typical, ending with its three figures
+CONVERT_BUILD := build/convert
+
 convert: all
-	signoff sim signoff/boncolumn.toml conversion --corner tt --samples 0
+	signoff sim signoff/boncolumn.toml conversion --corner tt --samples 0 --out $(CONVERT_BUILD)
+	@awk -F ' = ' '/^dark_code = /{dark = $$2} /^step_code = /{step = $$2} /^step_mv = /{mv = $$2} \
+		END {if (dark == "" || step == "" || mv == "") exit 1; \
+		printf "dark code %d, step code %d, measured step %.2f mV\n", dark, step, mv}' \
+		$(CONVERT_BUILD)/spec/conversion/tt/run.log
 
 signoff: all
 	signoff run signoff/boncolumn.toml

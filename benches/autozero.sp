@@ -13,9 +13,10 @@
 vdda vdda 0 {vdd}
 vcore_a vdda_core 0 {vdd}
 vddd vddd 0 {vddd}
-vcore_d vddd_core 0 {vddd}
+vgain_supply vddg 0 {vddd}
+vgain_return vssg 0 0
 
-xbias vbtail vbgain vdda vddd 0 core_bias
+xbias vbtail vbgain vdda vddg 0 core_bias
 
 * s1 closes at 50 ns from the line timing
 xrow sel rst_n tx s1 s2_line 0 row_controls
@@ -36,7 +37,7 @@ vpixel pixel 0 pwl(0 {col_full} 400n {col_full} 420n {col_reset} 6.000u {col_res
 rpixel pixel col 40k
 ccol col 0 1.5p
 
-xcore col ramp s1 s2 cmp vbtail vbgain vdda_core vddd_core 0 core
+xcore col ramp s1 s2 cmp vbtail vbgain vdda_core vddg vssg 0 core
 
 * cmp into a flip-flop d pin
 xwire_cmp cmp 0 cparasitic c=3f
@@ -46,7 +47,7 @@ xload q qn 0 cmp vddd vddd 0 sg13g2_dfrbp_1
 .ic v(xcore.top)={v_az-0.53} v(xcore.bottom)={col_full}
 
 .control
-save v(xcore.top) v(ramp) v(col) v(s2) v(cmp) i(vcore_a) i(vcore_d)
+save v(xcore.top) v(ramp) v(col) v(s2) v(cmp) i(vcore_a) i(vgain_supply) i(vgain_return)
 tran 1n 9.6u 0 2n
 wrdata autozero_settling.txt v(xcore.top) v(ramp) v(s2)
 
@@ -80,9 +81,11 @@ let ramp_share = 1 - (top_ramped - top_droop) / (ramp_after - ramp_before)
 let net_gain = coupling / ramp_share
 
 meas tran tail_current avg i(vcore_a) from=5.0u to=5.39u
-meas tran gain_current avg i(vcore_d) from=5.0u to=5.39u
+meas tran gain_current avg i(vgain_supply) from=5.0u to=5.39u
+meas tran return_current avg i(vgain_return) from=5.0u to=5.39u
 let vdda_ua = -tail_current * 1e6
-let vddd_ua = -gain_current * 1e6
+let vddg_ua = -gain_current * 1e6
+let vssg_ua = return_current * 1e6
 meas tran cmp_az find v(cmp) at=5.39u
 
 echo "settle_us = $&settle_us"
@@ -94,7 +97,8 @@ echo "hold_coupling = $&coupling"
 echo "ramp_share = $&ramp_share"
 echo "net_gain = $&net_gain"
 echo "core_vdda_ua = $&vdda_ua"
-echo "core_vddd_ua = $&vddd_ua"
+echo "core_vddg_ua = $&vddg_ua"
+echo "core_vssg_ua = $&vssg_ua"
 echo "cmp_az_v = $&cmp_az"
 .endc
 .end

@@ -14,15 +14,14 @@ conversion: one line of a dark and a 100 mV step column, logic through d_cosim
 * the rest of the row is dark
 .param rest_electrons=0 rest_per_kelvin=0 rest_per_volt=0
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
-+ clk logic_rst_n reset_window signal_window ramp 0 line_bench
+xline vdda vss vddg vssg vddd vssd rest_vdda rest_vss rest_vddg rest_vssg rest_vddd rest_vssd
++ vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
++ clk logic_rst_n reset_window signal_window ramp line_bench
 
-xdark vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
-+ fd_dark top_dark col_dark cmp_dark d_cmp_dark 0 lit_column electrons=0
-xstep vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
-+ fd_step top_step col_step cmp_step d_cmp_step 0 lit_column electrons={step_electrons}
+xdark vdda vss vddg vssg vddd vssd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
++ fd_dark top_dark col_dark cmp_dark d_cmp_dark lit_column electrons=0
+xstep vdda vss vddg vssg vddd vssd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
++ fd_step top_step col_step cmp_step d_cmp_step lit_column electrons={step_electrons}
 + per_kelvin={step_per_kelvin} per_volt={step_per_volt}
 
 * the ramp's shift setting, for the figures
@@ -34,7 +33,7 @@ xlogic clk logic_rst_n reset_window signal_window d_cmp_dark d_cmp_step
 + valid_dark overrange_dark reset_miss_dark
 + step9 step8 step7 step6 step5 step4 step3 step2 step1 step0
 + valid_step overrange_step reset_miss_step
-+ vddd 0 logic_pair
++ rest_cmp rest_counting rest_synchronising vddd 0 logic_pair
 
 .control
 save dshift cmp_dark cmp_step col_dark col_step fd_dark fd_step vdda vddd ramp

@@ -13,13 +13,12 @@ dark: a dark line until its code is latched, one mismatch sample a run
 * the rest of the row is dark
 .param rest_electrons=0 rest_per_kelvin=0 rest_per_volt=0
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
-+ clk logic_rst_n reset_window signal_window ramp 0 line_bench
+xline vdda vss vddg vssg vddd vssd rest_vdda rest_vss rest_vddg rest_vssg rest_vddd rest_vssd
++ vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
++ clk logic_rst_n reset_window signal_window ramp line_bench
 
-xdark vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
-+ fd line_top col cmp d_cmp 0 lit_column electrons=0
+xdark vdda vss vddg vssg vddd vssd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
++ fd line_top col cmp d_cmp lit_column electrons=0
 
 .csparam code_pedestal={pedestal} signal_pass={3.35u+signal_head*10n}
 * the code is read 100 clocks after the signal window opens, past a dark column's carry
@@ -36,7 +35,7 @@ xlogic clk logic_rst_n reset_window signal_window d_cmp d_idle
 + valid_dark overrange_dark reset_miss_dark
 + idle9 idle8 idle7 idle6 idle5 idle4 idle3 idle2 idle1 idle0
 + valid_idle overrange_idle reset_miss_idle
-+ vddd 0 logic_pair
++ rest_cmp rest_counting rest_synchronising vddd 0 logic_pair
 
 .control
 save dshift cmp vddd ramp vdda xdark.xchannel.xcore.top xdark.xchannel.xcore.bottom

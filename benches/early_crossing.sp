@@ -17,10 +17,9 @@ early_crossing: a column already past the ramp top when the reset window opens, 
 * the rest of the row is dark
 .param rest_electrons=0 rest_per_kelvin=0 rest_per_volt=0
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
-+ clk logic_rst_n reset_window signal_window ramp 0 line_bench
+xline vdda vss vddg vssg vddd vssd rest_vdda rest_vss rest_vddg rest_vssg rest_vddd rest_vssd
++ vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
++ clk logic_rst_n reset_window signal_window ramp line_bench
 
 * two columns driven through a follower's output resistance. the early one rises by
 * 40 mV after auto-zero, as a pixel whose reset level creeps up would, so its held node
@@ -32,8 +31,8 @@ vearly early_drive 0 pwl(0 {col_reset} 1.42u {col_reset} 1.44u {col_reset+40m})
 rearly early_drive col_early 40k
 cearly col_early 0 1.5p
 
-xnormal col_normal vbload ramp s1 s2 vbtail vbgain cmp_normal vdda vddd 0 channel
-xearly col_early vbload ramp s1 s2 vbtail vbgain cmp_early vdda vddd 0 channel
+xnormal col_normal vbload ramp s1 s2 vbtail vbgain cmp_normal vdda vss vddg vssg vddd vssd channel
+xearly col_early vbload ramp s1 s2 vbtail vbgain cmp_early vdda vss vddg vssg vddd vssd channel
 .ic v(xnormal.xcore.top)={v_az} v(xnormal.xcore.bottom)={vdd-1.7}
 .ic v(xearly.xcore.top)={v_az} v(xearly.xcore.bottom)={vdd-1.7}
 
@@ -45,7 +44,7 @@ xlogic clk logic_rst_n reset_window signal_window d_cmp_normal d_cmp_early
 + valid_normal overrange_normal reset_miss_normal
 + early9 early8 early7 early6 early5 early4 early3 early2 early1 early0
 + valid_early overrange_early reset_miss_early
-+ vddd 0 logic_pair
++ rest_cmp rest_counting rest_synchronising vddd 0 logic_pair
 
 .control
 save cmp_normal cmp_early reset_miss_normal reset_miss_early reset_window vddd

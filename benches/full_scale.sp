@@ -14,13 +14,12 @@ full_scale: one line of a column about 480 mV below its reset level, logic throu
 * the rest of the row is at full scale as well, a flat bright field
 .param rest_electrons={full_electrons} rest_per_kelvin={full_per_kelvin} rest_per_volt={full_per_volt}
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
-+ clk logic_rst_n reset_window signal_window ramp 0 line_bench
+xline vdda vss vddg vssg vddd vssd rest_vdda rest_vss rest_vddg rest_vssg rest_vddd rest_vssd
++ vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
++ clk logic_rst_n reset_window signal_window ramp line_bench
 
-xfull vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
-+ fd line_top col cmp d_cmp 0 lit_column electrons={full_electrons}
+xfull vdda vss vddg vssg vddd vssd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
++ fd line_top col cmp d_cmp lit_column electrons={full_electrons}
 + per_kelvin={full_per_kelvin} per_volt={full_per_volt}
 
 .csparam code_pedestal={pedestal} signal_pass={3.35u+signal_head*10n} column_lsb={lsb}
@@ -38,7 +37,7 @@ xlogic clk logic_rst_n reset_window signal_window d_cmp d_idle
 + valid_full overrange_full reset_miss_full
 + idle9 idle8 idle7 idle6 idle5 idle4 idle3 idle2 idle1 idle0
 + valid_idle overrange_idle reset_miss_idle
-+ vddd 0 logic_pair
++ rest_cmp rest_counting rest_synchronising vddd 0 logic_pair
 
 .control
 save cmp col ramp vdda vddd xfull.xchannel.xcore.top xfull.xchannel.xcore.bottom

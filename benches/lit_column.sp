@@ -3,15 +3,17 @@
 .include photodiode.sp
 .include column_line.sp
 
-.subckt lit_column vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 ramp
-+ fd line_top col cmp d_cmp vss electrons=0 per_kelvin=0 per_volt=0
-xdiode pd vss photodiode electrons={electrons} per_kelvin={per_kelvin} per_volt={per_volt}
+.subckt lit_column vdda vss vddg vssg vddd vssd vrd vbload vbtail vbgain sel rst_n tx
++ s1 s2 ramp fd line_top col cmp d_cmp electrons=0 per_kelvin=0 per_volt=0
+* the pixel and its column line lie in the array, whose ground is the pads' own and
+* carries no column current
+xdiode pd 0 photodiode electrons={electrons} per_kelvin={per_kelvin} per_volt={per_volt}
 
 * the selected pixel at the line's far end (line_top), where a bench may hang the
 * pixel of another row
-xpixel vdda vrd rst_n tx sel pd fd line_top vss pixel
-xline line_top col vdda vrd vss column_line
-xchannel col vbload ramp s1 s2 vbtail vbgain cmp vdda vddd vss channel
+xpixel vdda vrd rst_n tx sel pd fd line_top 0 pixel
+xline line_top col vdda vrd 0 column_line
+xchannel col vbload ramp s1 s2 vbtail vbgain cmp vdda vss vddg vssg vddd vssd channel
 
 * cmp into the logic's digital domain. the threshold band is closed at mid-supply,
 * with 100 ps for the flip-flop's input stage.

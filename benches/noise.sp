@@ -41,7 +41,7 @@ xload col vbload 0 column_load
 * the auto-zeroed charge on top, and opens above a fraction of a hertz
 xcds col top bottom out s1 s2 vdda 0 cds
 xpreamp ramp top out vbtail vdda 0 preamp
-xgain out cmp vbgain vddd 0 gain_stage
+xgain out cmp vbgain vddd 0 0 gain_stage
 xwires top bottom out cmp 0 core_wires
 lhold out top 1e12
 

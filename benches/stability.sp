@@ -32,7 +32,7 @@ ccol col 0 1.5p
 
 * the whole core as drawn. with s2 closed the preamplifier follows the ramp,
 * so top over ramp is A/(1+A) and the loop gain is A = H/(1-H).
-xcore col ramp s1 s2 cmp vbtail vbgain vdda vddd 0 core
+xcore col ramp s1 s2 cmp vbtail vbgain vdda vddd 0 0 core
 xwire_cmp cmp 0 cparasitic c=3f
 xload q qn 0 cmp vddd vddd 0 sg13g2_dfrbp_1
 

@@ -3,8 +3,8 @@
 .include preamp.sp
 .include gain_stage.sp
 
-.subckt core col ramp s1 s2 cmp vbtail vbgain vdda vddd vss
+.subckt core col ramp s1 s2 cmp vbtail vbgain vdda vddg vssg vss
 xcds col top bottom out s1 s2 vdda vss cds
 xpreamp ramp top out vbtail vdda vss preamp
-xgain out cmp vbgain vddd vss gain_stage
+xgain out cmp vbgain vddg vssg vss gain_stage
 .ends core

@@ -38,7 +38,9 @@ reference vrd = vdda - 0.6 V. The column load is a long-channel sg13_hv NMOS
 sink mirrored from the bias line vbload. The core holds C_H (cap_cmim), the
 NMOS sampling switch S1, the auto-zero switch S2 with its dummy, a PMOS
 differential preamplifier with an NMOS mirror load and a common-source gain
-stage that level-shifts to vddd. The column logic is SystemVerilog,
+stage that level-shifts to 1.2 V. The gain stage runs from a quiet 1.2 V
+supply vddg and returns on vssg, both lines of its own. The column logic is
+SystemVerilog, with its own supply vddd and return vssd,
 synthesised to the kit's standard cells.
 
 Pins
@@ -74,7 +76,7 @@ the clock, the windows and the global counter are shared by every column.
        Integration in the row)
    * - clk
      - input
-     - 100 MHz clock, vss to vddd
+     - 100 MHz clock, vssd to vddd
    * - rst_n
      - input
      - Asynchronous reset of the column logic, active low
@@ -97,9 +99,17 @@ the clock, the windows and the global counter are shared by every column.
      - output
      - No reset crossing in the reset window, or a comparator already tripped
        at its edge 0
-   * - vdda, vddd, vss
+   * - vdda, vss
      - supply
-     - 3.135 V to 3.465 V analog, 1.08 V to 1.32 V digital, ground
+     - Analog supply, 3.135 V to 3.465 V, and its return (pixel followers,
+       column loads, preamplifiers)
+   * - vddg, vssg
+     - supply
+     - Quiet 1.2 V supply of the gain stages (1.08 V to 1.32 V) and its return
+   * - vddd, vssd
+     - supply
+     - Logic supply, 1.08 V to 1.32 V, and its return. Every return joins the
+       others only at the chip's pads
 
 Line timing
 -----------
@@ -199,10 +209,10 @@ as one instance of each cell scaled by 1279, with an image of its own
      - 100 pF to vdda at each edge
      - 192 uA from vdda
    * - vbgain
-     - Diode master of 128 gain stage sources
+     - Diode master of 128 gain stage sources, on vddg
      - 200 ohm
-     - 100 pF to vddd at each edge
-     - 128 uA from vddd
+     - 100 pF to vddg at each edge
+     - 128 uA from vddg
    * - ramp
      - A buffer at each array edge, 50 ohm output resistance or less
      - 110 ohm
@@ -233,18 +243,90 @@ makes no signal crossing at ss_hot. Through a 500 ohm ramp buffer a dark
 column reads 1.1 LSB higher when the rest of the row is at full scale (see
 the design notes).
 
+Every supply and its return run along the row as straight lines of their
+own, fed from pads at both array edges. Each edge has 0.2 ohm of pad, bond
+wire and package on each line and 500 pF between each supply and its return.
+The analog, gain-stage and logic returns join only at the chip's pads. The
+table gives each line at the kit's high-resistance sheet resistance over
+the row's 3.84 mm, its current over 1280 columns on a full-scale line at tt
+(the ``power`` bench's supply currents), and its static drop at mid-row,
+averaged over the judged line's first 14.4 us and the largest of the ``row``
+bench's cases. The drops are budgets that the slice's drawing must meet, at
+most 5 mV on the analog and gain-stage lines and 12 mV on the logic's, and
+rows ``drop_vdda`` to ``drop_vssd`` hold them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 20 14 24 30
+
+   * - Line
+     - Layer, width
+     - Resistance
+     - Current, 1280 columns
+     - Static drop at mid-row, tt / ss_hot / ss_cold / ff_hot (mV)
+   * - vdda
+     - TopMetal2, 16 um
+     - 3.60 ohm
+     - 4.79 mA (followers and preamplifiers)
+     - 3.01 / 3.00 / 2.99 / 3.03
+   * - vss
+     - TopMetal2, 16 um
+     - 3.60 ohm
+     - 4.79 mA (column loads and preamplifiers)
+     - 2.90 / 2.89 / 2.89 / 2.91
+   * - vddg
+     - TopMetal1, 8 um
+     - 10.1 ohm
+     - 1.18 mA, switched at every crossing
+     - 1.61 / 1.60 / 1.53 / 1.63
+   * - vssg
+     - TopMetal1, 8 um
+     - 10.1 ohm
+     - 1.18 mA, switched at every crossing
+     - 1.59 / 1.59 / 1.51 / 1.62
+   * - vddd
+     - TopMetal1, 12 um
+     - 6.72 ohm
+     - 10.1 mA on average, about 40 mA more while the row counts
+     - 10.24 / 10.27 / 10.19 / 10.31
+   * - vssd
+     - TopMetal1, 12 um
+     - 6.72 ohm
+     - 10.1 mA on average, about 40 mA more while the row counts
+     - 10.24 / 10.27 / 10.19 / 10.31
+
+The gain stages run from vddg and return on vssg, lines that carry nothing
+else, with the vbgain master and its decoupling on vddg. Their current of
+about 1 uA a column stops when each stage trips, so it never flows in the
+column loads' return, whose current does not depend on the image. The logic
+runs from vddd and vssd alone. While the row counts, at every reset
+decision, the logic draws about 40 mA more, which no analog block sees.
+Each column load's gate is held against its master's ground and its source
+sits on the row's return, so the load master's source follows vss where it
+sits at its mean drop, through a sense line from that point (0.21 of the
+row from the master's edge) and a buffer at the edge. The pixel array's
+ground is its own and joins the returns at the pads. The TopMetal2 shield
+over C_H is tied to vss within its own slice and carries no row current, so
+vdda and vss on TopMetal2 run over the column load and the logic.
+
 The ``row`` bench runs two lines at every corner: a previous row, then the
-judged row with a dark and a 100 mV column. It runs three cases, a full-scale
+judged row with a dark and a 100 mV column. It runs four cases, a full-scale
 previous row with the rest of the judged row dark, a dark previous row with
-the rest dark, and a dark previous row with the rest at full scale. The row
-change is the dark column's unquantised code after a full-scale row less its
-code after a dark row, and the streak is its code with the rest at full scale
-less its code with the rest dark. Both are goals of 0.25 LSB at most. The
+the rest dark, a dark previous row with the rest at full scale, and a dark
+previous row with the rest 15 LSB short of the 100 mV column, so that the
+rest crosses about 15 clocks before it. The row change is the dark column's
+unquantised code after a full-scale row less its code after a dark row. The
+streak is the dark column's code with the rest at full scale less its code
+with the rest dark, the lit streak the same for the 100 mV column, and the
+early streak the 100 mV column's code with the early rest less its code with
+the rest dark. Each is a goal of 0.25 LSB at most. The bench prints every
+code to 0.001 LSB or finer and every crossing time to 1 ps from the judged
+row's start. The
 other line benches run one line from the state that a dark previous row
 leaves (column lines near 0 V, held nodes at a dark column's levels, bias
 lines settled), which the row change figure shows to be enough. The
-figures are from the ``row`` bench in the whole ``signoff run
-signoff/boncolumn.toml`` of 2026-12-23, on the extraction of the drawn core.
+figures are from ``signoff sim signoff/boncolumn.toml row`` at each corner
+on 2026-12-24, on the extraction of the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -257,49 +339,90 @@ signoff/boncolumn.toml`` of 2026-12-23, on the extraction of the drawn core.
      - ff_hot
    * - Dark column after a full-scale row, unquantised (LSB)
      - 2.459
-     - 1.970
-     - 2.435
-     - 1.944
+     - 1.976
+     - 2.428
+     - 1.946
    * - Dark column after a dark row, rest dark (LSB)
-     - 2.458
-     - 1.970
-     - 2.435
-     - 1.945
+     - 2.459
+     - 1.977
+     - 2.428
+     - 1.947
    * - Dark column with the rest at full scale (LSB)
+     - 2.519
+     - 1.900
      - 2.522
-     - 1.892
-     - 2.531
-     - 1.914
+     - 1.918
+   * - Dark column with the rest 15 LSB short of 100 mV (LSB)
+     - 2.553
+     - 2.028
+     - 2.543
+     - 2.007
+   * - 100 mV column, rest dark, unquantised (LSB)
+     - 204.911
+     - 208.757
+     - 202.820
+     - 205.803
+   * - 100 mV column with the rest at full scale (LSB)
+     - 204.881
+     - 208.719
+     - 202.784
+     - 205.763
+   * - 100 mV column with the rest 15 LSB short (LSB)
+     - 204.791
+     - 208.651
+     - 202.651
+     - 205.740
+   * - The early rest's signal crossing ahead of the 100 mV column's, clocks
+     - 15.27
+     - 14.02
+     - 14.55
+     - 15.87
    * - Row change (goal at most 0.25 LSB)
-     - 0.001
      - 0.000
+     - 0.001
      - 0.000
      - 0.001
    * - Streak (goal at most 0.25 LSB)
-     - 0.064
-     - 0.078
-     - 0.096
-     - 0.031
+     - 0.060
+     - 0.076
+     - 0.095
+     - 0.029
+   * - Lit streak (goal at most 0.25 LSB)
+     - 0.030
+     - 0.038
+     - 0.036
+     - 0.040
+   * - Early streak (goal at most 0.25 LSB)
+     - 0.120
+     - 0.106
+     - 0.169
+     - 0.063
    * - Dark code, worst case (at most 3 LSB)
-     - 3
      - 2
+     - 3
      - 3
      - 2
    * - 100 mV step code error, worst case (within 2%)
-     - +0.19%
+     - -0.31%
      - +0.57%
-     - +0.42%
-     - -0.03%
+     - +0.53%
+     - -0.15%
+   * - Dark column's reset and signal crossings after a dark row, ns from the row's start
+     - 1965.1864, 3819.7800
+     - 1964.7965, 3814.5639
+     - 1943.8315, 3798.1072
+     - 1992.7845, 3842.2538
 
 Electrical characteristics
 --------------------------
 
 The analog figures come from the whole ``signoff run
-signoff/boncolumn.toml`` of 2026-12-23, on the
+signoff/boncolumn.toml`` of 2026-12-24, on the
 extraction of the drawn core with its shield unless the source column says
-otherwise. The conversion figures are
-taken in the row, with the rest of the row dark in ``conversion`` and at full
-scale in ``full_scale``. The corners are tt (3.3 V,
+otherwise, and the column power from ``signoff sim signoff/boncolumn.toml
+power`` of the same day. The conversion figures are
+taken in the row on its rails, with the rest of the row dark in
+``conversion`` and at full scale in ``full_scale``. The corners are tt (3.3 V,
 1.2 V, 27 C), ss_hot (3.135 V, 1.08 V, 125 C), ss_cold (3.135 V, 1.08 V,
 -40 C) and ff_hot (3.465 V, 1.32 V, 125 C), with the kit's worst-case
 passives at the slow corners and best-case at the fast one.
@@ -317,36 +440,36 @@ passives at the slow corners and best-case at the fast one.
      - Bench
    * - Dark code (at most 3 LSB)
      - extracted core
+     - 2
+     - 2
      - 3
-     - 2
-     - 2
      - 2
      - ``conversion``
    * - Dark code before quantisation, black level (goal at least 1.0 LSB)
      - extracted core
      - 2.46
-     - 1.97
-     - 2.44
-     - 1.94
+     - 1.98
+     - 2.43
+     - 1.95
      - ``conversion``
    * - 100 mV step: code error against the measured step (within 2%)
      - extracted core
-     - +0.17%
+     - -0.32%
      - +0.64%
-     - +0.40%
-     - -0.43%
+     - +0.50%
+     - -0.06%
      - ``conversion``
    * - 480 mV step: code error (goal within 2%)
      - extracted core
-     - -0.08%
-     - +0.08%
-     - +0.20%
-     - -0.52%
+     - -0.12%
+     - +0.15%
+     - +0.22%
+     - -0.49%
      - ``full_scale``
    * - INL over all 1024 codes, column-referred (at most 1 LSB)
      - model
      - 0.12
-     - 0.15
+     - 0.16
      - 0.10
      - 0.15
      - ``model``
@@ -355,19 +478,19 @@ passives at the slow corners and best-case at the fast one.
      - 0
      - 0
      - 1
-     - 1
+     - 0
      - ``model``
    * - Model against transistors, 480 mV step code (goal at most 4 LSB)
      - model, extracted core
-     - 0
-     - 1
      - 1
      - 0
+     - 0
+     - 1
      - ``model``
    * - Auto-zero settling to 0.25 LSB (at most 1 us)
      - extracted core
-     - 0.563
-     - 0.617
+     - 0.564
+     - 0.618
      - 0.566
      - 0.567
      - ``autozero``
@@ -394,23 +517,23 @@ passives at the slow corners and best-case at the fast one.
      - ``noise``
    * - Reset crossing in its 64-clock window, clocks
      - extracted core
-     - 31.2
-     - 31.2
-     - 29.1
-     - 34.0
+     - 31.5
+     - 31.5
+     - 29.4
+     - 34.3
      - ``conversion``
    * - FD droop between the crossings (goal at most 0.5 LSB)
      - extracted core
-     - 0.00
+     - 0.01
      - 0.31
-     - 0.00
+     - 0.01
      - 0.40
      - ``conversion``
    * - FD peak below vdda during the transfer (at least 0.3 V)
      - extracted core
-     - 0.39
+     - 0.38
      - 0.40
-     - 0.41
+     - 0.40
      - 0.36
      - ``conversion``
    * - Column power, full-scale line (at most 30 uW)
@@ -422,8 +545,8 @@ passives at the slow corners and best-case at the fast one.
      - ``power``
 
 The dark code's sigma over 30 fixed-seed mismatch samples of the extracted
-core, taken on the unquantised code in the row, is 0.048 LSB at tt, 0.055 at
-ss_hot, 0.043 at ss_cold and 0.048 at ff_hot (limit 0.7 LSB, ``dark`` in the
+core, taken on the unquantised code in the row, is 0.047 LSB at tt, 0.054 at
+ss_hot, 0.042 at ss_cold and 0.048 at ff_hot (limit 0.7 LSB, ``dark`` in the
 same run), and sqrt(sigma^2 + 1/4), which adds the rounding of the two
 crossings, is 0.503 LSB (goal 0.7 LSB). The rest of the row takes one
 mismatch draw for all its 1279 columns, which the sigma includes.
@@ -465,7 +588,9 @@ measured at the crossings. The crossing delay falls linearly by 24 to 32 ns
 from the reset level to the bottom of the range, which shows as a gain error
 of 0.2% to 0.3% and is removed by the end points.
 
-A longer record, ``make model-record`` of 2026-12-23, converts ten column
+A longer record, ``make model-record`` of 2026-12-23, made with ideal
+supplies before the row's rails were in the benches and not run again since,
+converts ten column
 steps of 20, 50, 100, 150, 200, 250, 350, 450, 480 and 495 mV / g on
 transistors at each gain and corner and compares each code with the model's
 for the step measured in the same run. The model's INL comes from the same
@@ -521,8 +646,8 @@ gain. The ramp generator and the global counter, both shared by the row, must
 deliver the settings of the first table, which ``benches/ramp_settings.sp``
 holds. The specification's rows hold at unity gain, and the project's own rows
 judge gains 2, 4 and 8 at every corner. The figures are from the whole
-``signoff run signoff/boncolumn.toml`` of 2026-12-23, on the extraction of the
-drawn core, and the plot was made by ``python3 scripts/plot_gain.py`` from that
+``signoff run signoff/boncolumn.toml`` of 2026-12-24, on the extraction of the
+drawn core in the row on its rails, and the plot was made by ``python3 scripts/plot_gain.py`` from that
 run's ``spec/values.csv``.
 
 .. list-table:: What the ramp generator and the global counter deliver
@@ -599,55 +724,55 @@ modes).
      - 4x
      - 8x
    * - Dark code at tt, latched
-     - 3
-     - 6
+     - 2
+     - 7
      - 14
      - 22
    * - 100 mV / g step at tt: latched code, measured step
-     - 205, 101.3 mV
-     - 209, 50.5 mV
+     - 204, 101.3 mV
+     - 210, 50.5 mV
      - 217, 25.1 mV
      - 223, 12.5 mV
    * - Full-scale line at tt: latched code, measured step
-     - 956, 477.4 mV
+     - 956, 477.6 mV
      - 983, 244.1 mV
-     - 989, 121.8 mV
+     - 989, 121.7 mV
      - 994, 60.7 mV
    * - 100 mV / g step's code against the measured step, worst corner (within 2%)
      - +0.64% (ss_hot)
      - +1.29% (ss_hot)
-     - +1.84% (ss_hot)
-     - +1.39% (ss_hot)
+     - +1.52% (ss_cold)
+     - +1.56% (ss_cold)
    * - Full-scale step's code against the measured step, worst corner (within 2%)
-     - -0.52% (ff_hot)
-     - +0.40% (ss_hot)
-     - +0.53% (ss_cold)
-     - +0.49% (ss_cold)
+     - -0.49% (ff_hot)
+     - +0.39% (ss_hot)
+     - +0.52% (ss_cold)
+     - -0.49% (ff_hot)
    * - Black level, lowest corner (at least 1.0 LSB)
-     - 1.94 (ff_hot)
-     - 4.23 (ss_hot)
-     - 7.29 (ss_hot)
-     - 13.44 (ss_hot)
+     - 1.95 (ff_hot)
+     - 4.25 (ss_hot)
+     - 7.54 (ss_hot)
+     - 13.87 (ss_hot)
    * - Dark code above P, highest corner (at most 1.5 LSB)
      - 0.46 (tt)
-     - 0.84 (ss_cold)
-     - 0.54 (ss_cold)
-     - 1.36 (ss_cold)
+     - 0.83 (ss_cold)
+     - 0.48 (ss_cold)
+     - 1.14 (ss_cold)
    * - Reset crossing's margin in its window, nearest corner (at least 8 clocks)
-     - 26.5 (ff_hot)
-     - 25.2 (ff_hot)
-     - 22.3 (ff_hot)
-     - 14.3 (ff_hot)
+     - 26.2 (ff_hot)
+     - 24.6 (ff_hot)
+     - 21.2 (ff_hot)
+     - 11.8 (ff_hot)
    * - INL over 1024 codes, model, tt and ss_hot (at most 1 LSB)
-     - 0.12, 0.15
-     - 0.30, 0.39
-     - 0.51, 0.96
-     - 0.47, 1.20 (missed)
+     - 0.12, 0.16
+     - 0.30, 0.38
+     - 0.81, 0.92
+     - 0.48, 1.11 (missed)
    * - Model against the transistors' 100 mV / g step, tt and ss_hot (at most 4 LSB)
      - 0, 0
-     - 1, 3
-     - 0, 1
-     - 0, 0
+     - 2, 1
+     - 1, 1
+     - 1, 0
    * - Temporal noise at 125 C, tt, estimate: LSB, uV on the column
      - 0.57, 286
      - 1.14, 286
@@ -665,7 +790,7 @@ modes).
      - 26.7, not run
 
 The rows of the second table hold at every corner except the INL at 8x and
-ss_hot, 1.20 LSB, which is listed in ``signoff/pending`` with its three
+ss_hot, 1.11 LSB (1.20 with ideal supplies), which is listed in ``signoff/pending`` with its three
 attempts. The conversion and full-scale benches ran at all four corners at
 every gain. The model ran at tt and at ss_hot, the corner of the largest INL
 at 2x to 8x in the model's record (Transfer curve and linearity), and no
@@ -681,7 +806,7 @@ lines and do not follow the ramp, the hold-and-go counter counts 64 clocks a
 line at every gain, and a code crosses at the same clock of its window at
 every gain, so the column's power at 2x to 8x is taken as the unity-gain
 figure. At 8x the windows open 8 and 24 clocks later than at unity gain,
-which keeps the gain stage (1 uA from vddd while its output is low) on
+which keeps the gain stage (1 uA from vddg while its output is low) on
 about 0.3 us longer a line, about 0.02 uW.
 
 At 2x to 8x each figure at each corner, from the same run:
@@ -696,65 +821,65 @@ At 2x to 8x each figure at each corner, from the same run:
      - ss_cold
      - ff_hot
    * - 2x: step code error, %
-     - +0.48
+     - +0.98
      - +1.29
-     - +0.96
-     - +0.55
+     - +0.70
+     - +0.27
    * - 2x: full-scale code error, %
-     - +0.05
-     - +0.40
+     - +0.06
+     - +0.39
      - +0.38
-     - -0.33
+     - -0.36
    * - 2x: black level, LSB (P = 6)
      - 6.49
-     - 4.23
-     - 6.84
+     - 4.25
+     - 6.83
      - 4.99
    * - 2x: reset margin, clocks
-     - 29.8
-     - 28.5
-     - 26.5
-     - 25.2
+     - 29.2
+     - 29.0
+     - 27.0
+     - 24.6
    * - 4x: step code error, %
-     - +1.00
-     - +1.84
-     - +1.43
-     - +0.29
+     - +0.99
+     - +1.35
+     - +1.52
+     - +0.15
    * - 4x: full-scale code error, %
-     - +0.10
+     - +0.11
      - +0.49
-     - +0.53
-     - -0.27
+     - +0.52
+     - -0.24
    * - 4x: black level, LSB (P = 14)
-     - 13.90
-     - 7.29
-     - 14.54
-     - 11.33
+     - 13.92
+     - 7.54
+     - 14.48
+     - 11.37
    * - 4x: reset margin, clocks
-     - 29.9
-     - 24.7
-     - 22.9
-     - 22.3
+     - 29.1
+     - 25.5
+     - 23.9
+     - 21.2
    * - 8x: step code error, %
-     - +0.73
-     - +1.39
-     - +1.30
-     - -0.23
+     - +0.77
+     - +0.94
+     - +1.56
+     - -0.52
    * - 8x: full-scale code error, %
-     - +0.12
-     - +0.48
-     - +0.49
-     - -0.39
+     - +0.13
+     - +0.44
+     - +0.44
+     - -0.49
    * - 8x: black level, LSB (P = 22)
-     - 22.36
-     - 13.44
-     - 23.36
-     - 17.93
+     - 22.30
+     - 13.87
+     - 23.14
+     - 17.35
    * - 8x: reset margin, clocks
-     - 28.5
-     - 19.9
-     - 18.3
-     - 14.3
+     - 26.5
+     - 21.4
+     - 20.3
+     - 11.8
    * - Noise at 125 C, estimate, LSB at 2x, 4x and 8x
      - 1.14, 2.29, 4.60
      - 1.09, 2.19, 4.41
@@ -858,10 +983,12 @@ Power
 One full-scale line at tt draws 26.7 uW, against the specification's 30 uW,
 with the column logic as the flow's routed netlist on the kit's cell
 transistors, each net loaded by its extracted capacitance, and the rest of
-the row at full scale as well (``signoff run signoff/boncolumn.toml`` on
-2026-12-23, made into the plot by ``python3 scripts/plot_power.py`` from that
-run's ``spec/values.csv``). The routed logic latched 956 on that line, within
-0.08% of the step measured in the same run, with no flag set.
+the row at full scale as well, on the row's rails (``signoff sim
+signoff/boncolumn.toml power`` on 2026-12-24, made into the plot by
+``python3 scripts/plot_power.py`` from that run's ``spec/values.csv``). The
+routed logic latched 955 on that line, within 0.22% of the step measured in
+the same run, with no flag set. Each supply's charge is taken at the
+column's own tap of its line and counted at the pad's voltage.
 
 .. list-table::
    :header-rows: 1
@@ -872,28 +999,28 @@ run's ``spec/values.csv``). The routed logic latched 956 on that line, within
      - Power (uW)
    * - Pixel follower and column load (2.5 uA)
      - vdda
-     - 7.46
+     - 7.43
    * - Preamplifier (1.5 uA tail) and the S2 dummy's inverter
      - vdda
-     - 4.96
+     - 4.92
    * - Gain stage (1.0 uA)
+     - vddg
+     - 1.11
+   * - Column logic, clock-gated, with its routed wires (1.13 uW of it)
      - vddd
-     - 1.12
-   * - Column logic, clock-gated, with its routed wires (1.12 uW of it)
-     - vddd
-     - 9.45
+     - 9.49
    * - Clock tree, three buffers on the code latch's gated clock
      - vddd
      - 0.01
    * - Clock and global count pins that the column loads
      - vddd
-     - 2.67
+     - 2.69
    * - Share of the bias masters, their current over 1280 columns
-     - vdda, vddd
+     - vdda, vddg
      - 1.03
    * - Column
      -
-     - 26.70
+     - 26.67
 
 The pins are charged from the drivers of the clock and count bus on their
 rising edges, and that charge is counted against the column. The routed
@@ -995,13 +1122,17 @@ Layout
 .. image:: core_layout.png
 
 The core is drawn by ``layout/core.tcl`` in Magic from the kit's device
-generators and measures 12.0 um by 20.45 um, one column slice. C_H lies on the
+generators and measures 12.0 um by 20.8 um, one column slice. C_H lies on the
 top metals with its top plate on the held node, and its Metal5 bottom plate
 shields the held node from the devices beneath. The input pair is
 interdigitated with a dummy at each end, in one n-well with the tail on
 vdda. The core passes the kit's KLayout DRC and an LVS match in netgen
-(``signoff run signoff/core.toml``). Its extraction carries 60.1 fF of
-wiring, 7.1 fF of it on the held node, 2.45 fF of that to the shield. The
+(``signoff run signoff/core.toml``). Its extraction carries 63.8 fF of
+wiring, 7.1 fF of it on the held node, 2.45 fF of that to the shield. Metal2
+rails cross the slice for every line that the core taps, vssg lowest at
+-0.35 um to 0.05 um, then vss, vddg, vbgain, ramp, vbtail, s2, s1 and vdda
+at 4.25 um to 4.65 um. The gain stage's input device has its source on vssg
+and its body on vss, through a substrate tap of its own. The
 plot was made by ``$PYTHON_EXE scripts/plot_core_layout.py`` after ``make
 layout``.
 

@@ -540,6 +540,155 @@ Power bench on the routed logic
    stretches, cmp's load or the analog part's waveforms carries the logic's
    difference was not taken apart.
 
+The row on its rails
+--------------------
+
+Supply and return lines
+   Every line bench now reaches its columns and the rest of the row through
+   the row's lines: vdda and vss on TopMetal2, the gain stages' vddg and vssg
+   and the logic's vddd and vssd on TopMetal1, each 3.84 mm at the kit's
+   high-resistance corner, fed at both array edges through 0.2 ohm of pad
+   and bond wire, with 500 pF between each supply and its return at each
+   edge. The rest of the row is one instance, so its current enters each line
+   at the quarter points, which drops I R / 8 at mid-row as the current spread
+   along the line does, and the judged columns hang at mid-row.
+
+Pixel and column line on the array's ground
+   The first runs on the rails put the pixel, its photodiode and its column
+   line on the column's vss. The photodiode's charge is set by an initial
+   condition against the bench's ground, so with vss 4.3 mV above it the well
+   started 4.3 mV off its set charge, and the 100 mV column stepped by
+   99.7 mV in place of 101.3 mV (``conversion``, tt, with and without the
+   rails). The pixel and its column line lie in the array, whose ground is
+   the pads' own and carries no column current, so they now sit on the
+   bench's ground. The step is then 101.4 mV.
+
+Column loads against the row's return
+   Each load's gate is held against the master's ground at the array edge,
+   while its source sits on the row's return, 4.3 mV higher at mid-row with
+   10 um lines. That cut every load's current by a few percent, which moved
+   the dark column from 2.45 to 2.52 LSB at tt (the rails taken out in a copy
+   of the same run gave 2.43), and the dark code at 8x and ss_cold from
+   +1.36 to +1.69 LSB above the pedestal, past the project's 1.5
+   (``conversion`` at both corners). Two changes bring it back. The master's
+   source now follows the return where it sits at its mean drop, through a
+   sense line and a buffer at the edge, so a load's drive errs by a third of
+   the mid-row drop at mid-row and by two thirds the other way at the edges.
+   vdda and vss are 16 um wide in place of 10 um. The dark column then reads
+   2.46 LSB at tt, and the dark code at 8x and ss_cold is +1.14 LSB above the
+   pedestal (``conversion``). A column at an edge, whose load errs the other
+   way, was not run. By the figures above it would read about 0.1 LSB lower
+   at 1x, which the black level's margin covers.
+
+A lit column's streak through the shared return
+   Each gain stage draws about 1 uA while its output is low and none once it
+   trips. A dark row's 1279 other columns stop theirs at the dark crossing,
+   and with the stages returning on vss that current left the loads' return
+   while a lit column was still ramping. The design review measured 1.1 LSB
+   on a 0.84 ohm return at ss_hot. The same design on this bench's rails
+   (the gain stages' ports tied to vddd and vss in a copy, the load master's
+   ground at the edge) gave the figures of the table below as before. The
+   gain stage now runs from vddg and returns on vssg, lines of their own, and
+   the vbgain master sits on vddg with its decoupling, so the switched
+   current no longer flows in the loads' return. The switched 1.3 mA moves
+   vddg and vssg at mid-row by about 1.6 mV each, in directions whose effects
+   on the trip partly cancel. The sense of the load master's ground also
+   follows the return's dynamic part: with the sense and the old gain stage
+   the lit column's streak was 0.106 LSB at tt and 0.103 LSB at ss_hot.
+
+The row counting on the logic's supply
+   Every counter runs from the reset window's edge 0 to its reset crossing,
+   so the whole row counts at a dark row's reset decision and none counts at
+   its signal decision. The rest of the row carries its logic current as a
+   bench model that runs one column of the rest's logic in the d_cosim image
+   and draws 25.7 fC a clock, 314 fC more while the counter's clock gate
+   runs and 64.5 fC more while the synchroniser's does, spread over each
+   cycle. The charges were fitted over the 833 cycles that the power bench's
+   logic part simulated on the routed netlist at tt (sign-off run of
+   2026-12-23), with the counter's and the synchroniser's gated clocks saved
+   in a copy of its deck. The row's counting draws about 40 mA more and
+   takes vddd at mid-row from about 8 mV to about 40 mV below its pads
+   (``conversion``, tt). With the gain stage on vddd, a row whose
+   rest crossed 15 LSB before the lit column read it 0.65 LSB apart (tt and
+   ss_hot), and the black level at ss_hot fell to 0.84 LSB (``row`` on the
+   copy with the sense of the load master's ground). On vddg the gain stage
+   no longer sees the logic's supply.
+
+Streaks before and after the gain stage's own lines
+   Before is the design as it was, the gain stages' ports tied to vddd and vss
+   in a copy and the load master's ground at the array edge, on the same
+   rails (``row`` at each corner on that copy, 2026-12-24). After is the
+   design as built (``signoff sim signoff/boncolumn.toml row`` at each
+   corner, 2026-12-24). Unquantised codes, LSB.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15 15 15
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_hot
+      * - Lit streak before (goal at most 0.25)
+        - 0.626
+        - 0.636
+        - 0.519
+        - 0.697
+      * - Lit streak after
+        - 0.030
+        - 0.038
+        - 0.036
+        - 0.040
+      * - Early streak before (goal at most 0.25)
+        - 0.311
+        - 0.250
+        - 0.312
+        - 0.373
+      * - Early streak after
+        - 0.120
+        - 0.106
+        - 0.169
+        - 0.063
+      * - Dark streak before (goal at most 0.25)
+        - 0.064
+        - 0.106
+        - 0.108
+        - 0.036
+      * - Dark streak after
+        - 0.060
+        - 0.076
+        - 0.095
+        - 0.029
+      * - Black level before (goal at least 1.0)
+        - 1.373
+        - 0.797
+        - 1.395
+        - 0.741
+      * - Black level after
+        - 2.459
+        - 1.900
+        - 2.428
+        - 1.918
+
+   Before, the lit column missed its goal at every corner, the early rest
+   missed it at three, and the black level fell below 1 LSB at the hot
+   corners, where the row's counting lowers vddd at the reset decision alone.
+
+Power bench's logic part on the rails
+   With the rails in the analog part, the logic part's run stopped at 6.03 us
+   on a time step too small under trapezoidal steps damped by xmu 0.2, and
+   at 1.84 us with xmu 0.1 (``power``, tt, runs of the logic deck alone). With
+   xmu 0.3 it ran through and latched 955, and it now runs so, with a second
+   pass by gear for a run that stops short.
+
+Row bench time step
+   With the rails, the row bench's first case stopped at tt with a time step
+   too small at 0.39 us under gear. A second transient in the same run, after
+   a reset, ran the analog part by trapezoidal steps but left the logic with
+   no outputs, since the logic's image runs once a process. The bench now
+   takes such a case again in a new run with trapezoidal steps.
+
 Column logic
 ------------
 
@@ -551,7 +700,8 @@ Asynchronous resets at time zero
 One Icarus image a run
    Two ivlng instances in one ngspice run fail ("This VVP simulation has
    already run"), and a d_cosim port wider than 32 bits hangs. One image holds
-   the global counter and two columns, with ports of 13, 13 and 10 bits.
+   the global counter, two columns and one column of the rest of the row,
+   with ports of 13, 13, 10 and 2 bits (the rest's clock gate enables).
 
 Unknown clock
    In Verilog, 0 to X and X to 1 are both rising edges. The bridges into the

@@ -303,16 +303,26 @@ built channel.
        crossing, and a lit column reads 1.1 LSB apart with the rest of the
        row dark and at full scale (0.84 ohm return, ss_hot).
      - high
-     - Not built yet. Every supply and return still reaches the columns as
-       an ideal line.
-     - Open, listed in ``signoff/pending``.
+     - Every supply and return of the line benches reaches the columns
+       through its line, and the gain stage returns on a line of its own
+       (vssg), so no current that depends on the image flows in the loads'
+       return.
+     - ``row`` prints ``lit_streak_lsb``, held by row ``lit_streak``. The
+       design notes (The row on its rails) give the runs before and after
+       the change.
    * - 21
      - A gain stage on the logic's vddd sees the whole row counting in the
        reset window only, and its trip moves by about 0.8 LSB at the
        preamplifier input.
      - high
-     - Not built yet.
-     - Open, listed in ``signoff/pending``.
+     - The gain stage's current source runs from the quiet 1.2 V line vddg,
+       with the vbgain master on the same line. The rest of the row draws
+       its logic current from vddd through a bench model that runs the rest's
+       own logic in d_cosim.
+     - ``row`` prints ``early_streak_lsb`` on a row whose rest crosses about
+       15 LSB before the judged column, held by row ``early_streak``, and
+       the static drop of each line, held by rows ``drop_vdda`` to
+       ``drop_vssd``.
    * - 22
      - The routed clock tree hung eleven buffers on the free-running clock,
        about 28 uW a column at 100 MHz by OpenSTA.
@@ -327,10 +337,12 @@ built channel.
        row's top metals.
      - medium
      - Not built yet. The logic is routed in the flow's default floorplan.
+       The logic tile at the slice's pitch will build it.
      - Open, listed in ``signoff/pending``.
    * - 24
      - A conversion on the whole slice's extraction would run the logic on
        transistors at every corner, which does not fit CI.
      - medium
-     - Not built yet, since the slice is not drawn.
+     - Not built yet, since the slice is not drawn. The slice's assembly,
+       after the column load and the logic tile are drawn, will build it.
      - Open, listed in ``signoff/pending``.

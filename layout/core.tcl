@@ -69,7 +69,7 @@ proc net_label {name layer x1 y1 x2 y2} {
 place xhold cap_cmim 6.0 8.85 {w 10 l 16.5}
 
 # rails across the slice, under the bottom plate
-set rails {vss 0.30 0.70 vddd 0.95 1.25 vbgain 1.50 1.80 ramp 2.05 2.35
+set rails {vssg -0.35 0.05 vss 0.30 0.70 vddg 0.95 1.25 vbgain 1.50 1.80 ramp 2.05 2.35
            vbtail 2.60 2.90 s2 3.15 3.45 s1 3.70 4.00 vdda 4.25 4.65}
 foreach {name bottom top} $rails {
     rect metal2 0 $bottom 12 $top
@@ -87,12 +87,16 @@ cut 1 1.3 1.1
 rect metal1 2.65 1.5 2.95 5.61
 cut 1 2.8 1.65
 rect metal1 3.36 5.9 5.94 6.1
-rect metal1 4.45 0 4.75 6.1
-port_label cmp metal1 4.45 0 4.75 0.2
+rect metal1 4.45 -0.35 4.75 6.1
+port_label cmp metal1 4.45 -0.35 4.75 -0.15
 tap hvpsd hvpsc 8.95 5.6 9.25 6.4
-rect metal1 8.06 5.9 9.84 6.1
+rect metal1 8.95 5.9 9.84 6.1
 rect metal1 8.95 0.3 9.25 5.62
 cut 1 9.1 0.5
+
+# the input's source drops to vssg apart from the substrate tap, which stays on vss
+rect metal1 8.04 -0.35 8.34 5.62
+cut 1 8.19 -0.15
 
 # inverter for the dummy's gate, nmos beside the gain stage and pmos in the tail's well
 device xinv_n sg13_hv_nmos 10.2 6.0 w 0.3 l 0.6 botc 0

@@ -8,16 +8,21 @@ import bench_runs  # noqa: E402
 import row_bench  # noqa: E402
 
 
-def record(dark_exact=2.4, dark_code=2, step_code=202, step=0.1, dark_flags=0, step_flags=0):
+def record(dark_exact=2.4, step_exact=202.3, dark_code=2, step_code=202, step=0.1, dark_flags=0, step_flags=0,
+           drop_vss=3.1):
     return (f"row_line held_state_mv=1e-10 dark_code={dark_code} step_code={step_code} "
             f"dark_flags={dark_flags} step_flags={step_flags}\n"
-            f"row_line dark_exact={dark_exact} step={step} reset_count=31.1 vbload_drift_uv=-90\n"
+            f"row_line dark_exact={dark_exact} step_exact={step_exact} step={step} reset_count=31.1 "
+            "vbload_drift_uv=-90 rest_lead=15.2\n"
             "row_line t_reset_dark=1.9e-5 t_signal_dark=2.1e-5 t_reset_step=1.9e-5 t_signal_step=2.3e-5\n"
+            "row_line t_reset_dark_ns=1834 t_reset_dark_ps=567.891 t_signal_dark_ns=3685 t_signal_dark_ps=1.5 "
+            "t_reset_step_ns=1834 t_reset_step_ps=512 t_signal_step_ns=5704 t_signal_step_ps=999.999\n"
+            f"row_line drop_vdda=3.2 drop_vss={drop_vss} drop_vddg=1.3 drop_vssg=1.2 drop_vddd=8.9 drop_vssd=8.8\n"
             "row_line done\n")
 
 
 def records(**cases):
-    texts = {"after_full": record(), "after_dark": record(), "rest_full": record()}
+    texts = {"after_full": record(), "after_dark": record(), "rest_full": record(), "rest_early": record()}
     texts.update(cases)
     return {name: row_bench.read_row_line(text) for name, text in texts.items()}
 
@@ -27,6 +32,24 @@ def test_known_row_change_and_streak():
     assert figures["row_change_lsb"] == pytest.approx(0.1)
     assert figures["streak_lsb"] == pytest.approx(0.3)
     assert figures["black_level_lsb"] == pytest.approx(2.1)
+
+
+def test_known_lit_and_early_streaks():
+    figures = row_bench.case_figures(records(rest_full=record(step_exact=201.2), rest_early=record(step_exact=202.45)))
+    assert figures["lit_streak_lsb"] == pytest.approx(1.1)
+    assert figures["early_streak_lsb"] == pytest.approx(0.15)
+    assert figures["rest_lead_lsb"] == pytest.approx(15.2)
+
+
+def test_crossing_times_keep_their_picoseconds():
+    figures = row_bench.case_figures(records())
+    assert figures["after_dark_t_reset_dark_ns"] == pytest.approx(1834.567891, abs=1e-9)
+    assert figures["after_dark_t_signal_step_ns"] == pytest.approx(5704.999999, abs=1e-9)
+
+
+def test_static_drop_is_the_largest_of_the_cases():
+    figures = row_bench.case_figures(records(rest_full=record(drop_vss=3.4)))
+    assert figures["drop_vss_mv"] == pytest.approx(3.4)
 
 
 def test_step_error_of_a_known_code():

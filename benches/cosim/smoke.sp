@@ -1,6 +1,6 @@
 boncolumn d_cosim smoke test, a dark column and a 100 LSB step in one line
 
-.param vddd=1.2 d_shift=15 pedestal=2
+.param vddd=1.2 d_shift=15 pedestal=2 signal_head=0
 .include ../line_timing.sp
 
 xcontrols clk rst_n reset_window signal_window 0 logic_controls
@@ -28,21 +28,22 @@ vpedestal0 pedestal0 0 {vddd*(floor(pedestal)-2*floor(pedestal/2))}
 * into the logic
 * The threshold band is closed because an unknown on clk makes two posedges.
 abridge [clk rst_n reset_window signal_window cmp_dark cmp_step
-+ pedestal4 pedestal3 pedestal2 pedestal1 pedestal0]
++ pedestal4 pedestal3 pedestal2 pedestal1 pedestal0 0]
 + [d_clk d_rst_n d_reset_window d_signal_window d_cmp_dark d_cmp_step
-+ d_pedestal4 d_pedestal3 d_pedestal2 d_pedestal1 d_pedestal0] to_logic
++ d_pedestal4 d_pedestal3 d_pedestal2 d_pedestal1 d_pedestal0 d_rest_cmp] to_logic
 .model to_logic adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=1p fall_delay=1p)
 
 * global counter and both columns in one Icarus image
 * The image path is taken from the working directory, so the deck runs from
 * the project root.
 alogic [d_clk d_rst_n d_reset_window d_signal_window d_cmp_dark d_cmp_step
-+ d_pedestal4 d_pedestal3 d_pedestal2 d_pedestal1 d_pedestal0]
++ d_pedestal4 d_pedestal3 d_pedestal2 d_pedestal1 d_pedestal0 d_rest_cmp]
 + [d_dark9 d_dark8 d_dark7 d_dark6 d_dark5 d_dark4 d_dark3 d_dark2 d_dark1 d_dark0
 + d_dark_valid d_dark_overrange d_dark_reset_miss
 + d_step9 d_step8 d_step7 d_step6 d_step5 d_step4 d_step3 d_step2 d_step1 d_step0
 + d_step_valid d_step_overrange d_step_reset_miss
-+ d_gc9 d_gc8 d_gc7 d_gc6 d_gc5 d_gc4 d_gc3 d_gc2 d_gc1 d_gc0] column_logic_model
++ d_gc9 d_gc8 d_gc7 d_gc6 d_gc5 d_gc4 d_gc3 d_gc2 d_gc1 d_gc0
++ d_rest_counting d_rest_synchronising] column_logic_model
 .model column_logic_model d_cosim simulation="ivlng"
 + sim_args=["build/cosim/column_logic_cosim.vvp"] delay=10p
 

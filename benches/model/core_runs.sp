@@ -55,7 +55,7 @@ vpixel pixel 0 pwl(0 {col_reset} 1.8u {col_reset} 2.1u {col_reset-col_drop}
 rpixel pixel col 40k
 ccol col 0 1.5p
 
-xcore col ramp s1 s2 cmp vbtail vbgain vdda_core vddd_core 0 core
+xcore col ramp s1 s2 cmp vbtail vbgain vdda_core vddd_core 0 0 core
 
 * cmp into the synchroniser's first flip-flop
 xwire_cmp cmp 0 cparasitic c=3f

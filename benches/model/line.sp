@@ -13,10 +13,9 @@
 .param small_step={0.1/gain} large_step={0.48/gain}
 .param rest_electrons=0 rest_per_kelvin=0 rest_per_volt=0
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-xline vdda vddd vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
-+ clk logic_rst_n reset_window signal_window ramp 0 line_bench
+xline vdda vss vddg vssg vddd vssd rest_vdda rest_vss rest_vddg rest_vssg rest_vddd rest_vssd
++ vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
++ clk logic_rst_n reset_window signal_window ramp line_bench
 
 * each column steps down over 0.3 us from the transfer pulse, through the
 * follower's output resistance, into the line's capacitance
@@ -27,10 +26,10 @@ vlarge large_drive 0 pwl(0 {col_reset} 2.3u {col_reset} 2.6u {col_reset-large_st
 rlarge large_drive col_large 40k
 clarge col_large 0 1.5p
 
-xsmall col_small ramp s1 s2 cmp_small vbtail vbgain vdda vddd 0 core
-xlarge col_large ramp s1 s2 cmp_large vbtail vbgain vdda vddd 0 core
-xwire_small cmp_small 0 cparasitic c=3f
-xwire_large cmp_large 0 cparasitic c=3f
+xsmall col_small ramp s1 s2 cmp_small vbtail vbgain vdda vddg vssg vss core
+xlarge col_large ramp s1 s2 cmp_large vbtail vbgain vdda vddg vssg vss core
+xwire_small cmp_small vss cparasitic c=3f
+xwire_large cmp_large vss cparasitic c=3f
 asmall [cmp_small] [d_cmp_small] cmp_bridge
 alarge [cmp_large] [d_cmp_large] cmp_bridge
 .model cmp_bridge adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p)
@@ -40,7 +39,7 @@ xlogic clk logic_rst_n reset_window signal_window d_cmp_small d_cmp_large
 + valid_small overrange_small reset_miss_small
 + large9 large8 large7 large6 large5 large4 large3 large2 large1 large0
 + valid_large overrange_large reset_miss_large
-+ vddd 0 logic_pair
++ rest_cmp rest_counting rest_synchronising vddd 0 logic_pair
 
 * the codes are read as the signal window closes, at every gain
 .csparam code_read={3.35u+(signal_head+d_shift+1100)*10n}

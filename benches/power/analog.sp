@@ -12,34 +12,27 @@
 
 .param rest_electrons={full_electrons} rest_per_kelvin={full_per_kelvin} rest_per_volt={full_per_volt}
 
-* bias masters on their own supplies. a column's share is their current over the 1280
-* columns of the row.
-vbench_a bench_a 0 {vdd}
-vbench_d bench_d 0 {vddd}
-xline bench_a bench_d vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
-+ clk logic_rst_n reset_window signal_window ramp 0 line_bench
+xline vdda vss vddg vssg vddd vssd rest_vdda rest_vss rest_vddg rest_vssg rest_vddd rest_vssd
++ vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
++ clk logic_rst_n reset_window signal_window ramp line_bench
 
-* supplies of the rest of the row, not counted
-vrest_a vdda 0 {vdd}
-vrest_d vddd 0 {vddd}
-
-* the column's own supplies
-vpixel pixel_a 0 {vdd}
-vcore_a core_a 0 {vdd}
-vcore_d core_d 0 {vddd}
+* the column's own supplies at mid-row, each through an ammeter. the masters' currents
+* are shared by the 1280 columns of the row.
+vpixel vdda pixel_a 0
+vcore_a vdda core_a 0
+vcore_g vddg core_g 0
 
 xdiode pd 0 photodiode electrons={full_electrons} per_kelvin={full_per_kelvin} per_volt={full_per_volt}
 xpixel pixel_a vrd rst_n tx sel pd fd pixel_out 0 pixel
 xcolumn_line pixel_out col pixel_a vrd 0 column_line
-xload col vbload 0 column_load
-xcore col ramp s1 s2 cmp vbtail vbgain core_a core_d 0 core
+xload col vbload vss column_load
+xcore col ramp s1 s2 cmp vbtail vbgain core_a core_g vssg vss core
 .ic v(fd)={vdd-0.6} v(xcore.top)={v_az} v(xcore.bottom)={vdd-1.7}
 
 * cmp route and the synchroniser's first flip-flop, whose supply is the logic's and is
 * counted in the logic part
-xcmp_wire cmp 0 cparasitic c=1.5f
-vsync_d sync_d 0 {vddd}
-xsync_load sync_q 0 cmp sync_d sync_d 0 sg13g2_dfrbpq_1
+xcmp_wire cmp vss cparasitic c=1.5f
+xsync_load sync_q vssd cmp vddd vddd vssd sg13g2_dfrbpq_1
 
 acmp [cmp] [d_cmp] cmp_bridge
 .model cmp_bridge adc_bridge(in_low={vddd/2} in_high={vddd/2} rise_delay=100p fall_delay=100p)
@@ -51,11 +44,14 @@ xlogic clk logic_rst_n reset_window signal_window d_cmp d_idle
 + valid_full overrange_full reset_miss_full
 + idle9 idle8 idle7 idle6 idle5 idle4 idle3 idle2 idle1 idle0
 + valid_idle overrange_idle reset_miss_idle
-+ vddd 0 logic_pair
++ rest_cmp rest_counting rest_synchronising vddd 0 logic_pair
+
+* each supply's power at its pad
+.csparam pad_analog={vdd} pad_gain={vddd}
 
 .control
-save vpixel#branch vcore_a#branch vcore_d#branch vbench_a#branch vbench_d#branch
-+ cmp reset_window signal_window col core_a core_d vdda vddd ramp xcore.top xcore.bottom xrest_core.top xrest_core.bottom
+save vpixel#branch vcore_a#branch vcore_g#branch v.xline.vbias_analog#branch v.xline.vbias_gain#branch
++ cmp reset_window signal_window col core_a core_g vdda vddd ramp xcore.top xcore.bottom xrest_core.top xrest_core.bottom
 + full9 full8 full7 full6 full5 full4 full3 full2 full1 full0 valid_full overrange_full reset_miss_full
 tran 1n 17.36u 0 5n
 set held_cores = ( xcore xrest_core )
@@ -70,15 +66,13 @@ let last = length(time) - 1
 * charge from each supply over the line
 let q_pixel = integ(i(vpixel))
 let q_core_a = integ(i(vcore_a))
-let q_core_d = integ(i(vcore_d))
-let q_bias_a = integ(i(vbench_a))
-let q_bias_d = integ(i(vbench_d))
-let analog_supply = v(core_a)[0]
-let digital_supply = v(core_d)[0]
-let pixel_uw = -q_pixel[last] / line * analog_supply * 1e6
-let core_analog_uw = -q_core_a[last] / line * analog_supply * 1e6
-let gain_stage_uw = -q_core_d[last] / line * digital_supply * 1e6
-let bias_uw = -(q_bias_a[last] * analog_supply + q_bias_d[last] * digital_supply) / line / 1280 * 1e6
+let q_core_g = integ(i(vcore_g))
+let q_bias_a = integ(i(v.xline.vbias_analog))
+let q_bias_g = integ(i(v.xline.vbias_gain))
+let pixel_uw = q_pixel[last] / line * pad_analog * 1e6
+let core_analog_uw = q_core_a[last] / line * pad_analog * 1e6
+let gain_stage_uw = q_core_g[last] / line * pad_gain * 1e6
+let bias_uw = (q_bias_a[last] * pad_analog + q_bias_g[last] * pad_gain) / line / 1280 * 1e6
 
 * column step between the two decisions
 meas tran t_reset when v(cmp)=$&half rise=1 td=1.5u

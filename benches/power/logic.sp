@@ -60,8 +60,10 @@ cvalid_full valid_full 0 5f
 coverrange_full overrange_full 0 5f
 creset_miss_full reset_miss_full 0 5f
 
-* damped trapezoidal steps, as on the whole line, where the clock pin's current rang
-.option reltol=1e-3 method=trap xmu=0.2 klu
+* damped trapezoidal steps, as on the whole line, where the clock pin's current rang.
+* xmu 0.2 stopped at 6.03 us on a time step too small once the row's rails were in the
+* analog part, and 0.1 at 1.84 us, so a line that stops short is taken again by gear.
+.option reltol=1e-3 method=trap xmu=0.3 klu
 
 .control
 save vlogic#branch vclock_tree#branch vpin_clk#branch
@@ -70,6 +72,17 @@ save vlogic#branch vclock_tree#branch vpin_clk#branch
 + full9 full8 full7 full6 full5 full4 full3 full2 full1 full0 valid_full overrange_full reset_miss_full
 + cmp vddd
 tran 1n $&logic_end 0 2n
+let reached = time[length(time) - 1]
+if reached lt logic_end - 1n
+  echo "power_logic retry"
+  reset
+  option method=gear
+  tran 1n $&logic_end 0 2n
+  let reached = time[length(time) - 1]
+  if reached lt logic_end - 1n
+    echo "power_logic short"
+  end
+end
 set held_cores = ( )
 set code_columns = ( full )
 .endc

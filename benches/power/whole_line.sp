@@ -17,30 +17,29 @@ power_whole: one full-scale line on transistors, the routed logic with its net l
 * the row alike
 .param rest_electrons={full_electrons} rest_per_kelvin={full_per_kelvin} rest_per_volt={full_per_volt}
 
-* bias masters on their own supplies. a column's share is their current over the 1280
-* columns of the row.
-vbench_a bench_a 0 {vdd}
-vbench_d bench_d 0 {vddd}
-xline bench_a bench_d vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
-+ clk logic_rst_n reset_window signal_window ramp 0 line_bench
+xline vdda vss vddg vssg vddd vssd rest_vdda rest_vss rest_vddg rest_vssg rest_vddd rest_vssd
++ vrd vbload vbtail vbgain sel rst_n tx s1 s2 rest_s1 rest_s2
++ clk logic_rst_n reset_window signal_window ramp line_bench
 
-* supplies of the rest of the row, not counted
-vrest_a vdda 0 {vdd}
-vrest_d vddd 0 {vddd}
+* this deck runs without XSPICE, so the rest's logic draws its idle charge alone
+vrest_counting rest_counting 0 0
+vrest_synchronising rest_synchronising 0 0
 
-* the column's own supplies
-vpixel pixel_a 0 {vdd}
-vcore_a core_a 0 {vdd}
-vcore_d core_d 0 {vddd}
-vlogic logic_d 0 {vddd}
-vclock_tree clock_d 0 {vddd}
+* the column's own supplies at mid-row, each through an ammeter. the masters' currents
+* are shared by the 1280 columns of the row.
+vpixel vdda pixel_a 0
+vcore_a vdda core_a 0
+vcore_g vddg core_g 0
+vlogic vddd logic_d 0
+vclock_tree vddd clock_d 0
+.csparam pad_analog={vdd} pad_gain={vddd}
 
 xdiode pd 0 photodiode electrons={full_electrons} per_kelvin={full_per_kelvin} per_volt={full_per_volt}
 xpixel pixel_a vrd rst_n tx sel pd fd pixel_out 0 pixel
 xcolumn_line pixel_out col pixel_a vrd 0 column_line
-xload col vbload 0 column_load
-xcore col ramp s1 s2 cmp vbtail vbgain core_a core_d 0 core
-xcmp_wire cmp 0 cparasitic c=1.5f
+xload col vbload vss column_load
+xcore col ramp s1 s2 cmp vbtail vbgain core_a core_g vssg vss core
+xcmp_wire cmp vss cparasitic c=1.5f
 .ic v(fd)={vdd-0.6} v(xcore.top)={v_az} v(xcore.bottom)={vdd-1.7}
 
 * global count from the bench counter, as PWL so that no XSPICE device limits the time step
@@ -76,7 +75,7 @@ vpin_clk clk_driven clk_pin 0
 xlogic clk_pin logic_rst_n cmp reset_window signal_window
 + count9 count8 count7 count6 count5 count4 count3 count2 count1 count0
 + full9 full8 full7 full6 full5 full4 full3 full2 full1 full0 valid_full overrange_full reset_miss_full
-+ logic_d clock_d 0 column_logic_routed
++ logic_d clock_d vssd column_logic_routed
 
 * code outputs into the readout bus
 cfull9 full9 0 5f
@@ -100,8 +99,8 @@ creset_miss_full reset_miss_full 0 5f
 .option reltol=1e-3 method=trap xmu=0.1 klu
 
 .control
-save vpixel#branch vcore_a#branch vcore_d#branch vlogic#branch vclock_tree#branch vpin_clk#branch
-+ vbench_a#branch vbench_d#branch
+save vpixel#branch vcore_a#branch vcore_g#branch vlogic#branch vclock_tree#branch vpin_clk#branch
++ v.xline.vbias_analog#branch v.xline.vbias_gain#branch
 + vpin9#branch vpin8#branch vpin7#branch vpin6#branch vpin5#branch
 + vpin4#branch vpin3#branch vpin2#branch vpin1#branch vpin0#branch
 + full9 full8 full7 full6 full5 full4 full3 full2 full1 full0 valid_full overrange_full reset_miss_full
@@ -119,11 +118,11 @@ let last = length(time) - 1
 * charge from each supply over the line
 let q_pixel = integ(i(vpixel))
 let q_core_a = integ(i(vcore_a))
-let q_core_d = integ(i(vcore_d))
+let q_core_g = integ(i(vcore_g))
 let q_logic = integ(i(vlogic))
 let q_clock = integ(i(vclock_tree))
-let q_bias_a = integ(i(vbench_a))
-let q_bias_d = integ(i(vbench_d))
+let q_bias_a = integ(i(v.xline.vbias_analog))
+let q_bias_g = integ(i(v.xline.vbias_gain))
 
 * pins draw their charge from the driver's supply on rising edges only
 let pin_charge = 0
@@ -133,15 +132,13 @@ foreach pin vpin_clk vpin9 vpin8 vpin7 vpin6 vpin5 vpin4 vpin3 vpin2 vpin1 vpin0
   let pin_charge = pin_charge + q_pin[last]
 end
 
-let analog_supply = v(core_a)[0]
-let digital_supply = v(logic_d)[0]
-let pixel_uw = -q_pixel[last] / line * analog_supply * 1e6
-let core_analog_uw = -q_core_a[last] / line * analog_supply * 1e6
-let gain_stage_uw = -q_core_d[last] / line * digital_supply * 1e6
-let logic_uw = -q_logic[last] / line * digital_supply * 1e6
-let clock_tree_uw = -q_clock[last] / line * digital_supply * 1e6
-let pins_uw = pin_charge / line * digital_supply * 1e6
-let bias_uw = -(q_bias_a[last] * analog_supply + q_bias_d[last] * digital_supply) / line / 1280 * 1e6
+let pixel_uw = q_pixel[last] / line * pad_analog * 1e6
+let core_analog_uw = q_core_a[last] / line * pad_analog * 1e6
+let gain_stage_uw = q_core_g[last] / line * pad_gain * 1e6
+let logic_uw = q_logic[last] / line * pad_gain * 1e6
+let clock_tree_uw = q_clock[last] / line * pad_gain * 1e6
+let pins_uw = pin_charge / line * pad_gain * 1e6
+let bias_uw = (q_bias_a[last] * pad_analog + q_bias_g[last] * pad_gain) / line / 1280 * 1e6
 let column_uw = pixel_uw + core_analog_uw + gain_stage_uw + logic_uw + clock_tree_uw + pins_uw + bias_uw
 
 echo "held_state_mv = $&held_state_mv"
