@@ -1,10 +1,10 @@
 * the other 1279 columns of the row, all with one image, as one instance of each cell
 * scaled by m. they load every line that the row shares (row lines, vbload, vbtail,
 * vbgain, ramp, vrd, the supplies and returns) as the whole row does, and switch through
-* buffers of their own. the pixels and column lines sit on the array's ground. ngspice passes m through one level of subcircuit only, so the
-* leaf cells stand here at the top of the deck, and the deck sets rest_electrons,
-* rest_per_kelvin and rest_per_volt. the cells' own wire loads are plain capacitors,
-* which m scales, and the kit's devices take m.
+* buffers of their own. the pixels and column lines sit on the array's ground. ngspice
+* passes m through one level of subcircuit only, so the leaf cells stand here at the top
+* of the deck, and the deck sets rest_electrons, rest_per_kelvin and rest_per_volt. the
+* cells' own wire loads are plain capacitors, which m scales, and the kit's devices take m.
 xrest_diode rest_pd 0 photodiode electrons={rest_electrons} per_kelvin={rest_per_kelvin}
 + per_volt={rest_per_volt} columns=1279
 xrest_pixel rest_vdda vrd rst_n tx sel rest_pd rest_fd rest_pixel_out 0 pixel m=1279

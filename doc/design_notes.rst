@@ -682,6 +682,15 @@ Power bench's logic part on the rails
    xmu 0.3 it ran through and latched 955, and it now runs so, with a second
    pass by gear for a run that stops short.
 
+CI wall time
+   With the rails, the fourth row case and the rest's logic, ``.ci/run`` on a
+   clean clone took 40 min 38 s, against 27 min 40 s before. The sign-off's
+   spec stage took 34 min, and its planted faults 5 min more. The
+   conversion, full-scale and model benches ran until 20 to 27 min into the
+   stage, and the row bench, whose four cases of two lines take 22 to 25 min
+   a corner, started 10 min in, after the locked rows' runs. The wall time is listed in
+   ``signoff/pending``.
+
 Row bench time step
    With the rails, the row bench's first case stopped at tt with a time step
    too small at 0.39 us under gear. A second transient in the same run, after

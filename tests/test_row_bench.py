@@ -105,3 +105,37 @@ def test_unity_gain_passes(monkeypatch, text):
     else:
         monkeypatch.setenv("SIGNOFF_GAIN", text)
     bench_runs.unity_gain_only("row bench")
+
+
+def fake_runs(monkeypatch, tmp_path, first_notes):
+    """run_case with ngspice replaced: the first run fails with first_notes in its log, and
+    any further run prints a good record. Returns the decks that were run."""
+    ran = []
+
+    def simulate(path, folder, prefix):
+        ran.append(path)
+        if len(ran) == 1:
+            path.with_suffix(".log").write_text(first_notes)
+            path.with_suffix(".stderr").write_text("")
+            raise SystemExit(f"ngspice failed on {path.name}")
+        return record()
+
+    monkeypatch.setattr(row_bench, "simulate", simulate)
+    monkeypatch.setattr(row_bench, "logic_pair", lambda folder: folder / "logic_pair.sp")
+    return ran
+
+
+def test_a_case_that_stops_short_runs_again_by_trapezoidal_steps(monkeypatch, tmp_path):
+    ran = fake_runs(monkeypatch, tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 3.9e-07\n")
+    found = row_bench.run_case("after_dark", row_bench.CASES["after_dark"], "header.spice", "cells.spice", tmp_path)
+    assert found["dark_exact"] == pytest.approx(2.4)
+    assert [path.name for path in ran] == ["lines.sp", "lines_trapezoidal.sp"]
+    assert "method=trap" in (tmp_path / "after_dark" / "trapezoidal.sp").read_text()
+    assert "trapezoidal.sp" in ran[1].read_text()
+
+
+def test_a_case_that_fails_otherwise_is_not_run_again(monkeypatch, tmp_path):
+    ran = fake_runs(monkeypatch, tmp_path, "Error: unknown subckt\n")
+    with pytest.raises(SystemExit):
+        row_bench.run_case("after_dark", row_bench.CASES["after_dark"], "header.spice", "cells.spice", tmp_path)
+    assert len(ran) == 1
