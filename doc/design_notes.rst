@@ -712,6 +712,12 @@ One Icarus image a run
    the global counter, two columns and one column of the rest of the row,
    with ports of 13, 13, 10 and 2 bits (the rest's clock gate enables).
 
+Smoke deck behind the gain settings
+   ``make cosim-smoke`` stopped on an undefined parameter once the line
+   timing took the signal ramp's head start, since its deck sets the ramp
+   settings by hand and lacked signal_head. The deck now sets it to 0, as at
+   unity gain, and again gives codes 2 and 100.
+
 Unknown clock
    In Verilog, 0 to X and X to 1 are both rising edges. The bridges into the
    logic therefore have no band between their thresholds.
