@@ -165,8 +165,8 @@ synchronised crossing, N_rst, resumes at the signal crossing and carries
 64 - N_rst clocks later. The carry opens the code latch for the high clock
 phase, and the latch closes on the falling edge. The code is the signal
 crossing less the reset crossing plus a pedestal P of 2 LSB, so a dark pixel
-reads 2. A code below zero reads 0, and a line with no signal crossing reads
-1023 with overrange set.
+reads near 2, with the offset that Not met gives. A code below zero reads 0,
+and a line with no signal crossing reads 1023 with overrange set.
 
 The table is at unity gain. At gain g the reset window opens d clocks after
 the reset ramp starts to fall, the signal ramp starts signal_head steps above
@@ -488,7 +488,7 @@ passives at the slow corners and best-case at the fast one.
      - 1
      - ``model``
    * - Auto-zero settling to 0.25 LSB (at most 1 us)
-     - extracted core
+     - extracted core, 40 kohm column
      - 0.564
      - 0.618
      - 0.566
@@ -969,10 +969,17 @@ Auto-zero
 .. image:: autozero_settling.png
 
 S2 closes the preamplifier around C_H for 1 us. From the state that a
-full-scale line leaves, the held node settles to 0.25 LSB in 0.57 to
-0.62 us. The loop's phase margin is taken from the closed auto-zero loop at
-the core's ports, A = H/(1 - H). The plot was made by ``python3
-scripts/plot_autozero.py`` from ``signoff sim signoff/boncolumn.toml autozero
+full-scale line leaves, with the column driven from an ideal source through
+40 kohm into 1.5 pF, which steps it from the full-scale level to the reset
+level as S2 closes, the held node settles to 0.25 LSB in 0.57 to 0.62 us.
+That column settles with a time constant of about 60 ns at every corner.
+In the channel, the column line is still settling from the pixel's reset
+when S2 closes, driven by the pixel's follower, which is slower at 125 C,
+and the held node follows it through the loop, so the settling there is
+expected to be longer at the hot corners than these figures. It was not
+measured in the channel. The loop's phase margin is taken from the closed
+auto-zero loop at the core's ports, A = H/(1 - H). The plot was made by
+``python3 scripts/plot_autozero.py`` from ``signoff sim signoff/boncolumn.toml autozero
 --corner tt --samples 0``.
 
 Power
@@ -1167,10 +1174,13 @@ Not met
 Every binding row of the specification is met at every corner in the runs
 above, at unity gain. The following are met without margin, or are not covered.
 
-- The dark code reads 3 LSB at tt, the specification's limit, and at
-  ss_cold with the rest of the row at full scale. Its unquantised value is
-  2.44 to 2.53 LSB there, the pedestal of 2 plus about 0.45 LSB of offset,
-  and the rounding of the two crossings carries it to 3.
+- The dark code reads 3 LSB, the specification's limit, at ss_cold, and at
+  ss_hot in the ``row`` bench. Its unquantised value is 1.90 to 2.55 LSB in
+  ``conversion`` and ``row`` over the four corners, the pedestal of 2 with
+  an offset of -0.10 to +0.55 LSB, so where its two crossings fall against the
+  clock edges, which the ramp's shape and its phase against the clock set,
+  decides whether 2 or 3 is read: in ``conversion``, 2.46 unquantised read 2
+  at tt and 2.43 read 3 at ss_cold.
 - The flow's worst setup slack reads 0.000 ns because OpenSTA reports a
   borrowing latch input at zero slack. The next worst setup path has
   3.88 ns.

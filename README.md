@@ -25,7 +25,7 @@ The core (C_H, both switches, the preamplifier and the gain stage) is drawn in M
 | Dark code, in the row | at most 3 LSB | 2 | 3 (ss_cold) | extracted core | conversion |
 | 100 mV step code against the measured step, in the row | within 2% | -0.32% | +0.64% (ss_hot) | extracted core | conversion |
 | Dark-code sigma, 30 samples, in the row | at most 0.7 LSB | 0.047 | 0.054 (ss_hot) | extracted core | dark |
-| Auto-zero settling to 0.25 LSB | at most 1.0 us | 0.564 | 0.618 (ss_hot) | extracted core | autozero |
+| Auto-zero settling to 0.25 LSB | at most 1.0 us | 0.564 | 0.618 (ss_hot) | extracted core, 40 kohm column | autozero |
 | Auto-zero loop phase margin | at least 60 deg | 87.0 | 86.4 (ff_hot) | extracted core | stability |
 | Temporal noise at 125 C, estimate | at most 0.8 LSB | 0.57 | 0.59 (ff_hot) | schematic | noise |
 | Column power, full-scale line, routed logic, with the bias masters' share | at most 30 uW | 26.7 | tt only | extracted core, routed logic | power |
