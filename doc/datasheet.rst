@@ -971,8 +971,9 @@ Auto-zero
 S2 closes the preamplifier around C_H for 1 us. From the state that a
 full-scale line leaves, with the column driven from an ideal source through
 40 kohm into 1.5 pF, which steps it from the full-scale level to the reset
-level as S2 closes, the held node settles to 0.25 LSB in 0.57 to 0.62 us.
-That column settles with a time constant of about 60 ns at every corner.
+level as S2 closes, the held node settles to 0.25 LSB in 0.57 to 0.62 us
+(``autozero`` at each corner in the sign-off of 2026-12-24). That column's
+time constant is 40 kohm times 1.5 pF, 60 ns, at every corner.
 In the channel, the column line is still settling from the pixel's reset
 when S2 closes, driven by the pixel's follower, which is slower at 125 C,
 and the held node follows it through the loop, so the settling there is
@@ -1175,12 +1176,12 @@ Every binding row of the specification is met at every corner in the runs
 above, at unity gain. The following are met without margin, or are not covered.
 
 - The dark code reads 3 LSB, the specification's limit, at ss_cold, and at
-  ss_hot in the ``row`` bench. Its unquantised value is 1.90 to 2.55 LSB in
-  ``conversion`` and ``row`` over the four corners, the pedestal of 2 with
-  an offset of -0.10 to +0.55 LSB, so where its two crossings fall against the
-  clock edges, which the ramp's shape and its phase against the clock set,
-  decides whether 2 or 3 is read: in ``conversion``, 2.46 unquantised read 2
-  at tt and 2.43 read 3 at ss_cold.
+  ss_hot in the ``row`` bench (``conversion`` and ``row`` at each corner on
+  2026-12-24). Its unquantised value there is 1.90 to 2.55 LSB, the pedestal
+  of 2 with an offset of -0.10 to +0.55 LSB. Whether 2 or 3 is read depends
+  on where the two crossings fall against the clock edges, which the ramp's
+  shape and phase set: in ``conversion``, 2.46 unquantised read 2 at tt and
+  2.43 read 3 at ss_cold.
 - The flow's worst setup slack reads 0.000 ns because OpenSTA reports a
   borrowing latch input at zero slack. The next worst setup path has
   3.88 ns.
